@@ -1,0 +1,54 @@
+ENGINE_DIR := build/engine
+ENGINE_SOURCES := rtl/cal_engine.sv rtl/cal_engine_cosim.sv
+ENGINE_LIB := $(ENGINE_DIR)/cal_engine_cosim.so
+
+.PHONY: engine
+engine: $(ENGINE_LIB)
+
+# vlnggen names the library after the first source that ends in .v, so the
+# wrapper is copied under that name. Verilator still reads it as SystemVerilog.
+$(ENGINE_LIB): $(ENGINE_SOURCES)
+	rm -rf $(ENGINE_DIR)
+	mkdir -p $(ENGINE_DIR)
+	cp rtl/cal_engine_cosim.sv $(ENGINE_DIR)/cal_engine_cosim.v
+	cp rtl/cal_engine.sv $(ENGINE_DIR)/cal_engine.sv
+	cd $(ENGINE_DIR) && ngspice vlnggen -- --top-module cal_engine_cosim cal_engine_cosim.v cal_engine.sv
+	test -f $@
+
+# gm/id tables for the sizing scripts, built and never committed
+GMID_DIR := build/gmid
+
+.PHONY: tables
+tables:
+	mkdir -p $(GMID_DIR)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(GMID_DIR)/
+	cd $(GMID_DIR) && PDK=ihp-sg13g2 ngspice -b ../../sizing/gmid_sweep.sp > sweep.log 2>&1
+	for device in nmos pmos; do for corner in tt slow fast; do \
+		test -s $(GMID_DIR)/$${device}_$${corner}.tab || exit 1; done; done
+
+# resistor array, written from the unit counts in the script
+.PHONY: ladder
+ladder:
+	python3 sizing/ladder.py --out analog/ladder.sp
+
+# python packages the tests import
+.PHONY: deps
+deps:
+	python3 -m pip install --quiet pytest numpy
+
+# whole circuit at the typical corner: calibration, then the flag of every code
+FUNCTION_LOG := build/signoff/scitrip.sim.function/spec/function/tt/run.log
+
+.PHONY: main
+main: engine
+	signoff sim signoff/scitrip.toml function --corner tt
+	grep -E '^(die at|code [0-9]+ threshold)' $(FUNCTION_LOG)
+
+# unit tests of the project's own measurement code, then sign-off on every configuration
+.PHONY: test
+test: deps engine
+	python3 -m pytest -q tests
+	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
+		signoff run $$config || exit 1; done
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending

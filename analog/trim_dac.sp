@@ -1,0 +1,51 @@
+.subckt trim_dac trim0 trim1 trim2 trim3 trim4 trim5 o1p o1m pbf vdd vss
+
+* flat current, a pbf copy stacked six high
+* six devices in series give 1/24 of the unit w/l, about 70 nA at tt, so no device needs a sub-minimum width
+xstack1 stack1 pbf vdd vdd sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; unit l of the pbf mirror
+xstack2 stack2 pbf stack1 vdd sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; unit l of the pbf mirror
+xstack3 stack3 pbf stack2 vdd sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; unit l of the pbf mirror
+xstack4 stack4 pbf stack3 vdd sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; unit l of the pbf mirror
+xstack5 stack5 pbf stack4 vdd sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; unit l of the pbf mirror
+xstack6 split pbf stack5 vdd sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; unit l of the pbf mirror
+
+* binary split
+* every finger shares source, gate and well, so the current divides by finger count whatever the corner.
+* the gate sits on pbf to hold the split node near 0.7 V, above the first-stage outputs.
+xsplit0 branch0 pbf split split sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; one unit, 2 um fingers for about 4% current sigma
+xsplit1 branch1 pbf split split sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; 2 unit fingers
+xsplit2 branch2 pbf split split sg13_lv_pmos w=8u l=1u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u ; 4 unit fingers
+xsplit3 branch3 pbf split split sg13_lv_pmos w=16u l=1u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u ; 8 unit fingers
+xsplit4 branch4 pbf split split sg13_lv_pmos w=32u l=1u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u ; 16 unit fingers
+xsplit5 branch5 pbf split split sg13_lv_pmos w=64u l=1u ng=32 ad=12.16p as=12.76p pd=76.16u ps=80.76u ; 32 unit fingers
+
+* steering switches
+* a set bit sends its branch into o1p and pushes comp high
+xhigh0 branch0 trim0 o1p vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; nA currents, small to limit charge injection
+xlow0 branch0 trimb0 o1m vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; matches xhigh0
+xhigh1 branch1 trim1 o1p vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; nA currents, small to limit charge injection
+xlow1 branch1 trimb1 o1m vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; matches xhigh1
+xhigh2 branch2 trim2 o1p vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; nA currents, small to limit charge injection
+xlow2 branch2 trimb2 o1m vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; matches xhigh2
+xhigh3 branch3 trim3 o1p vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; nA currents, small to limit charge injection
+xlow3 branch3 trimb3 o1m vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; matches xhigh3
+xhigh4 branch4 trim4 o1p vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; nA currents, small to limit charge injection
+xlow4 branch4 trimb4 o1m vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; matches xhigh4
+xhigh5 branch5 trim5 o1p vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; nA currents, small to limit charge injection
+xlow5 branch5 trimb5 o1m vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; matches xhigh5
+
+* local inverters
+xinvp0 trimb0 trim0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic level
+xinvn0 trimb0 trim0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; logic level
+xinvp1 trimb1 trim1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic level
+xinvn1 trimb1 trim1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; logic level
+xinvp2 trimb2 trim2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic level
+xinvn2 trimb2 trim2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; logic level
+xinvp3 trimb3 trim3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic level
+xinvn3 trimb3 trim3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; logic level
+xinvp4 trimb4 trim4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic level
+xinvn4 trimb4 trim4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; logic level
+xinvp5 trimb5 trim5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; logic level
+xinvn5 trimb5 trim5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; logic level
+
+.ends

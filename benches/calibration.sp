@@ -1,0 +1,36 @@
+scitrip calibration time from a 1 us supply ramp, en tied high
+
+vdd vdd 0 pwl(0 0 1u {vdd})
+ven en_pin 0 pwl(0 0 1u {vdd})
+ren en_pin en 1k
+vclk clk_pin 0 pulse(0 {vdd} 5u 10n 10n 4.99u 10u)
+rclk clk_pin clk 1k
+vc3 c3_pin 0 pwl(0 0 1u {vdd})
+rc3 c3_pin code3 1k
+rc0 code0 0 1k
+rc1 code1 0 1k
+rc2 code2 0 1k
+
+.include analog/scitrip.sp
+xdut en clk code0 code1 code2 code3 flag done clk_eng rst_n comp_eng
++ d_trim0 d_trim1 d_trim2 d_trim3 d_trim4 d_trim5 d_cal d_done vdd 0 scitrip
+cflag flag 0 50f
+cdone done 0 50f
+.include benches/engine.inc
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save v(vdd) v(done) v(xdut.ready) v(rst_n)
+tran 0.5u 900u
+let half = v(vdd)[length(time)-1] / 2
+* 0.5 mV short of 1.08 v, so that the slow corner's ramp end still crosses
+meas tran supply_at when v(vdd)=1.0795 rise=1
+meas tran ready_at when v(xdut.ready)=$&half rise=1
+meas tran done_at when v(done)=$&half rise=1
+let ready_us = (ready_at - supply_at) * 1e6
+let done_ms = (done_at - supply_at) * 1e3
+echo "ready_us = $&ready_us"
+echo "done_ms = $&done_ms"
+.endc
+.end

@@ -1,0 +1,111 @@
+#!/usr/bin/env python3
+"""Figures that the benches derive from what ngspice printed.
+
+Each bench's post step runs one command of this file on $SIGNOFF_DIR/run.log
+and prints further "name = number" lines.
+"""
+import math
+import os
+import pathlib
+import re
+import sys
+
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S*)\s*$", re.MULTILINE)
+CODES = 16
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def figures(text):
+    """The "name = number" lines of an ngspice log, as floats."""
+    found = {}
+    for name, value in FIGURE.findall(text):
+        try:
+            number = float(value)
+        except ValueError:
+            raise BenchError(f"{name} is not a number: {value!r}") from None
+        if math.isnan(number):
+            raise BenchError(f"{name} is not a number: {value!r}")
+        found[name] = number
+    return found
+
+
+def required(found, name):
+    if name not in found:
+        raise BenchError(f"the run printed no {name}")
+    return found[name]
+
+
+def slower(first, second):
+    return max(first, second)
+
+
+def phase_margin(phase_deg):
+    """Margin of a loop phase, continuous from 0 at dc, at crossover: its distance from +/-180 degrees."""
+    return 180.0 - abs(phase_deg)
+
+
+def threshold_c(code):
+    return 10.0 + 6.0 * code
+
+
+def flag_errors(die_c, flags, guard_c=5.0):
+    """Wrong flags over the codes, counting only thresholds more than guard_c from the die."""
+    if len(flags) != CODES:
+        raise BenchError(f"{len(flags)} flags read, {CODES} expected")
+    errors = counted = 0
+    for code, flag in enumerate(flags):
+        if flag not in (0, 1):
+            raise BenchError(f"flag of code {code} is {flag}, not 0 or 1")
+        threshold = threshold_c(code)
+        if die_c > threshold + guard_c:
+            expected = 1
+        elif die_c < threshold - guard_c:
+            expected = 0
+        else:
+            continue
+        counted += 1
+        errors += flag != expected
+    return errors, counted
+
+
+def settle(found):
+    return {"settle_us": slower(required(found, "supply_start_us"), required(found, "en_start_us"))}
+
+
+def margin(found):
+    return {"phase_margin_deg": phase_margin(required(found, "phase_at_crossover_deg"))}
+
+
+def flags(found):
+    die = required(found, "die_c")
+    read = [required(found, f"flag_code{code}") for code in range(CODES)]
+    errors, counted = flag_errors(die, [int(flag) if flag in (0, 1) else flag for flag in read])
+    return {"codes_counted": counted, "flag_errors": errors}
+
+
+COMMANDS = {"settle": settle, "margin": margin, "flags": flags}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in COMMANDS:
+        print(f"usage: measure.py {'|'.join(COMMANDS)}", file=sys.stderr)
+        return 2
+    try:
+        log = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+        results = COMMANDS[argv[1]](figures(log.read_text()))
+    except (KeyError, OSError) as missing:
+        print(f"measure: no run log to read ({missing})", file=sys.stderr)
+        return 1
+    except BenchError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

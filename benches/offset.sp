@@ -1,0 +1,63 @@
+scitrip comparator offset after calibration
+* the core supplies the biases and vref; after calibration the positive input is ramped
+* slowly through vref behind a ladder-like impedance and the rising trip is read against vref
+
+vdd vdd 0 pwl(0 0 1u {vdd})
+ven en_pin 0 pwl(0 0 1u {vdd})
+ren en_pin en 1k
+* clock for calibration, stopped low after 600 us
+vclk clk_free 0 pulse(0 {vdd} 5u 10n 10n 4.99u 10u)
+bclk clk_pin 0 v = v(clk_free) * (time < 602u)
+rclk clk_pin clk 1k
+vc3 c3_pin 0 pwl(0 0 1u {vdd})
+rc3 c3_pin code3 1k
+rc0 code0 0 1k
+rc1 code1 0 1k
+rc2 code2 0 1k
+
+* input: vref - 4 mV until 610 us, then up by 20 uV/us to vref + 4 mV
+btap tap_src 0 v = v(vref) - 4m + 8m * min(max((time - 610u) / 400u, 0), 1)
+rtap tap_src tap_in 800k
+
+xcore en code0 code1 code2 code3 tap vref pbp pbf pbf ready vdd 0 core
+xcmp tap_in vref cal done comp o1p o1m pbp pbf vdd 0 comparator
+xdac trim0 trim1 trim2 trim3 trim4 trim5 o1p o1m pbf vdd 0 trim_dac
+xio clk clk_eng en ready rst_n comp flag d_trim0 d_trim1 d_trim2 d_trim3 d_trim4 d_trim5 d_cal d_done
++ trim0 trim1 trim2 trim3 trim4 trim5 cal done vdd 0 interface
+* the core's own tap stays on the tree, loaded as in use
+ctap tap 0 20f
+cin tap_in 0 30f
+cflag flag 0 50f
+
+* comparator output into the engine, buffered as at the top level
+xcb comp_b comp 0 0 sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
+xcc comp_b comp vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
+xcd comp_eng comp_b 0 0 sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
+xce comp_eng comp_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
+.include benches/engine.inc
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save v(vdd) v(done) v(comp) v(tap_in) v(vref) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+tran 0.5u 1020u
+let half = v(vdd)[length(time)-1] / 2
+meas tran done_at when v(done)=$&half rise=1
+meas tran comp_at_start find v(comp) at=610u
+meas tran trip_at when v(comp)=$&half rise=1 td=610u
+meas tran input_at_trip find v(tap_in) at=trip_at
+meas tran vref_at_trip find v(vref) at=trip_at
+let last = length(time) - 1
+let trim_code = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5
+  let trim_code = trim_code + weight * (v(trim$bit)[last] gt half)
+  let weight = 2 * weight
+end
+let offset_mv = (input_at_trip - vref_at_trip) * 1e3
+let residual_mv = abs(offset_mv)
+echo "trim_code = $&trim_code"
+echo "offset_mv = $&offset_mv"
+echo "residual_mv = $&residual_mv"
+.endc
+.end

@@ -1,0 +1,42 @@
+scitrip core start-up, supply ramp then en restart
+* both starts run on one mismatch sample; the slower one is reported
+
+.param ten=1p
+vdd vdd 0 pwl(0 0 1u {vdd})
+ven enp 0 pwl(0 0 {ten} 0 {ten+1u} {vdd})
+ren enp en 1k
+vc0 code0 0 0
+vc1 code1 0 0
+vc2 code2 0 0
+vc3 code3 {vdd}
+xdut en code0 code1 code2 code3 tap vref pbp pbf pbf ready vdd 0 core
+* next stage: the comparator's input gates and the ladder mirror's load
+ctap tap 0 20f
+cref vref 0 20f
+
+.control
+set num_threads=1
+* the step is capped at 100 ns because the npn model stalls when the kick turns the pair on within one long step
+option method=gear reltol=1e-4
+save vref vdd en
+
+* supply ramp, en tied high
+tran 0.2u 200u 0 100n
+let err = abs(v(vref) - v(vref)[length(time)-1])
+meas tran supply_at when v(vdd)=1.0795 rise=1
+meas tran supply_last when err=1m cross=last
+let supply_us = (supply_last - supply_at)*1e6
+set supply_us = "$&supply_us"
+
+* en restart, supply up since 1 us
+alterparam ten=20u
+reset
+tran 0.2u 200u 0 100n
+let err = abs(v(vref) - v(vref)[length(time)-1])
+meas tran en_last when err=1m cross=last
+let en_us = (en_last - 20u)*1e6
+let supply_start = $supply_us
+echo "supply_start_us = $&supply_start"
+echo "en_start_us = $&en_us"
+.endc
+.end

@@ -1,0 +1,41 @@
+* trip bench, second run: the trim code held, temperature swept upwards
+* the engine is replaced by its held outputs, which the interface buffers as in use;
+* done is held low, which leaves the rising trip where it is and keeps the hysteresis loop
+* out of the dc solution, so the comparator output is read in place of flag
+
+vdd vdd 0 {vdd}
+ven en_pin 0 {vdd}
+ren en_pin en 1k
+rclk clk 0 1k
+vc3 c3_pin 0 {vdd}
+rc3 c3_pin code3 1k
+rc0 code0 0 1k
+rc1 code1 0 1k
+rc2 code2 0 1k
+vt0 d_trim0 0 {vdd * (trim_code - 2 * floor(trim_code / 2))}
+vt1 d_trim1 0 {vdd * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}
+vt2 d_trim2 0 {vdd * (floor(trim_code / 4) - 2 * floor(trim_code / 8))}
+vt3 d_trim3 0 {vdd * (floor(trim_code / 8) - 2 * floor(trim_code / 16))}
+vt4 d_trim4 0 {vdd * (floor(trim_code / 16) - 2 * floor(trim_code / 32))}
+vt5 d_trim5 0 {vdd * (floor(trim_code / 32) - 2 * floor(trim_code / 64))}
+vcal d_cal 0 0
+vdone d_done 0 0
+
+.include $ROOT/analog/scitrip.sp
+xdut en clk code0 code1 code2 code3 flag done clk_eng rst_n comp_eng
++ d_trim0 d_trim1 d_trim2 d_trim3 d_trim4 d_trim5 d_cal d_done vdd 0 scitrip
+cflag flag 0 50f
+cdone done 0 50f
+
+.control
+set num_threads=1
+* a 100 gohm shunt on every node lets the dc solution through the comparator's transition
+option method=gear reltol=1e-4 rshunt=1e11
+dc temp 30 90 0.25
+let half = v(vdd)[0] / 2
+meas dc trip8_c when v(xdut.comp)=$&half rise=1
+meas dc vref_at_trip find v(xdut.vref) at=trip8_c
+meas dc tap_at_trip find v(xdut.tap) at=trip8_c
+echo "trip8_c = $&trip8_c"
+echo "vref_at_trip_v = $&vref_at_trip"
+.endc

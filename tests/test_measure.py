@@ -1,0 +1,111 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+
+
+def test_figures_reads_numbers():
+    found = measure.figures("note: x\nsettle_us = 13.403\nflag_code3 = 1\n")
+    assert found == {"settle_us": 13.403, "flag_code3": 1.0}
+
+
+def test_figures_refuses_garbled_value():
+    with pytest.raises(measure.BenchError):
+        measure.figures("settle_us = 1.2.3\n")
+
+
+def test_figures_refuses_empty_value():
+    with pytest.raises(measure.BenchError):
+        measure.figures("trip8_c = \n")
+
+
+def test_figures_refuses_nan():
+    with pytest.raises(measure.BenchError):
+        measure.figures("trip8_c = nan\n")
+
+
+def test_required_missing_fails():
+    with pytest.raises(measure.BenchError):
+        measure.required({"en_start_us": 3.0}, "supply_start_us")
+
+
+def test_settle_takes_the_slower_start_in_both_orders():
+    assert measure.settle({"supply_start_us": 11.0, "en_start_us": 4.0}) == {"settle_us": 11.0}
+    assert measure.settle({"supply_start_us": 4.0, "en_start_us": 11.0}) == {"settle_us": 11.0}
+
+
+@pytest.mark.parametrize("phase, margin", [
+    (-120.0, 60.0),
+    (55.6, 124.4),
+    (-300.0, -120.0),
+    (-190.0, -10.0),
+    (0.0, 180.0),
+])
+def test_phase_margin_known_answers(phase, margin):
+    assert measure.phase_margin(phase) == pytest.approx(margin, abs=1e-9)
+
+
+def typical_flags():
+    # die at 27 c: codes 0 and 1 above threshold, 2 and 3 within 5 c, 4 to 15 below
+    return [1, 1, 1, 0] + [0] * 12
+
+
+def test_flag_errors_none_at_typical():
+    assert measure.flag_errors(27.0, typical_flags()) == (0, 14)
+
+
+def test_flag_errors_counts_a_swapped_pair():
+    flags = typical_flags()
+    flags[1], flags[4] = 0, 1
+    assert measure.flag_errors(27.0, flags) == (2, 14)
+
+
+def test_flag_errors_inverted_sense_fails_every_counted_code():
+    flags = [1 - flag for flag in typical_flags()]
+    assert measure.flag_errors(27.0, flags) == (14, 14)
+
+
+def test_flag_errors_guard_band_is_exclusive():
+    # 5 c from a threshold is not counted; 5.5 c is
+    assert measure.flag_errors(27.0, [1] * 16)[1] == 14
+    assert measure.flag_errors(110.0, [1] * 16) == (0, 16)
+    assert measure.flag_errors(0.0, [0] * 16) == (0, 16)
+    assert measure.flag_errors(0.0, [1] * 16) == (16, 16)
+
+
+def test_flag_errors_refuses_short_or_odd_input():
+    with pytest.raises(measure.BenchError):
+        measure.flag_errors(27.0, [0] * 15)
+    with pytest.raises(measure.BenchError):
+        measure.flag_errors(27.0, [0] * 15 + [0.5])
+
+
+def run_command(tmp_path, command, log):
+    if log is not None:
+        (tmp_path / "run.log").write_text(log)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), command],
+                          env=env, capture_output=True, text=True)
+
+
+def test_command_prints_the_figure(tmp_path):
+    result = run_command(tmp_path, "settle", "supply_start_us = 11.4\nen_start_us = 13.4\n")
+    assert result.returncode == 0
+    assert result.stdout == "settle_us = 13.4\n"
+
+
+def test_command_fails_without_a_log(tmp_path):
+    assert run_command(tmp_path, "settle", None).returncode != 0
+
+
+def test_command_fails_on_a_missing_figure(tmp_path):
+    result = run_command(tmp_path, "flags", "die_c = 27\nflag_code0 = 1\n")
+    assert result.returncode != 0
+    assert result.stdout == ""

@@ -1,0 +1,88 @@
+# Scitrip
+
+Scitrip is a programmable over-temperature detector for IHP SG13G2. It raises `flag` while the die
+is hotter than one of 16 thresholds, 10 C to 100 C in 6 C steps, selected by a 4-bit code. A PTAT
+voltage on a tapped rppd ladder is compared with a 0.5 V reference from the same delta-Vbe loop, so
+every threshold is set by resistor ratios and absolute temperature. The comparator's offset is
+trimmed at power-up by a 6-bit current DAC under a successive-approximation engine written in
+SystemVerilog. It runs from 1.08 V to 1.32 V over 0 C to 110 C with a 100 kHz clock.
+
+```
+             +---------------------------- core ----------------------------------+
+ en -------->| startup: kick on pbf, ready = running and vdd good ---------> ready  |
+             | reference: OTA (B, A -> vgo = pbf) -> PMOS mirrors -> A, B, vref      |
+             |   Q1 (2 units) at A, R0 + Q2 (16 units) below B, collector folds     |
+             |   Q1 collector diode (pbp) -> PMOS copy -> ladder top                |
+             | ladder: R0, R1a, R1b, R3 and 16 taps, one rppd unit                  |
+ code[3:0] ->| tap tree: four levels of transmission gates ---------------------+--> tap
+             +----------------------------------------------------------------------+
+ tap, vref --> cal switch --> comparator (PMOS pair, PTAT tail) + trim DAC --> comp
+ clk --> interface --> cal engine (d_cosim) <-- comp ; rst_n = en and ready
+ cal engine --> interface --> trim[5:0], cal, done ;  flag = comp and done
+```
+
+## Results
+
+Figures from the schematic, with estimated wire loads, as printed by `signoff run
+signoff/scitrip.toml` (run named in each row). Nothing here comes from a model or an extracted
+layout yet.
+
+RESULTS_TABLE
+
+Rows not yet met or not yet built are listed, with their reasons, in `signoff/pending`.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.08 V to 1.32 V |
+| en | in | high to run; low powers the analog down and holds the engine in reset. Keep en low until vdd has reached 1.08 V |
+| clk | in | 100 kHz, needed from ready until done; may stop after done |
+| code[3:0] | in | threshold select, T = 10 C + 6 C x code; changes need no clock and no new calibration |
+| flag | out | high while the die is above the selected threshold, low until done |
+| done | out | calibration finished, flag valid |
+
+## Operation
+
+The reference is a Banba cell. The OTA holds node A (Q1 with R1a) and node B (R0 and Q2 with R1b)
+at one voltage, so each bipolar carries (kT/q) ln 8 / R0. Q1 and Q2 are fed from PMOS collector
+diodes, and cascoded NMOS mirrors return each collector current to its own node. The PTAT current
+is copied from the Q1 collector diode (pbp) into the ladder and the comparator's tail, and the flat
+branch current (pbf) feeds the trim DAC. Tap n sits at 283.15 / (283.15 + 6 n) of the ladder, so
+it crosses vref at 10 C + 6 C x n.
+
+At power-up the start-up kicks the mirror gate until a copy of Q1's collector current takes over,
+and ready rises once that copy beats a sixth of the branch current and vdd is about 1 V. The engine
+then waits 16 cycles, shorts the comparator's input to vref, runs the 6-bit search at 3 cycles per
+bit (one retry at code 0 or 63), releases the input and raises done, 39 cycles after ready. After
+done a comp-switched current lowers the falling threshold by about 1 mV.
+
+## Files
+
+| folder | contents |
+|---|---|
+| analog/ | one SPICE subcircuit a block: ota, reference, startup, ladder (written by sizing/ladder.py), tap_tree, core, comparator, trim_dac, interface, scitrip |
+| rtl/ | cal_engine.sv and its d_cosim wrapper |
+| benches/ | ngspice decks and the trip bench's script; benches/block/ holds block-level decks |
+| sizing/ | gm/ID sweep deck and sizing scripts, the ladder generator |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | unit tests of the measurement and sizing code; tests/cases/ holds the project's own test inputs |
+| doc/ | design review table and design notes |
+
+## Use
+
+The tools are those of the machine: ngspice 45 with OSDI, Verilator, Python 3 with NumPy, the IHP
+SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which must be on the
+PATH. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that
+everything that failed is on the pending list.
+
+Whole circuit at the typical corner, calibration and then the flag of every code:
+
+    make main
+
+Unit tests and the whole sign-off on every configuration, then the pending list:
+
+    make test
+
+`make tables` builds the gm/ID tables for `python3 sizing/size_blocks.py`, and `make ladder`
+rewrites analog/ladder.sp from the unit counts in sizing/ladder.py.
