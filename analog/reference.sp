@@ -15,20 +15,20 @@ xota nb na vgo n1 vdd vss ota
 xq1a pbp na vss vss npn13G2 Nx=1 selft=0  ; q1, unit 1 of 2; self-heating off, it stalls at zero current and is nil at 20 na
 xq1b pbp na vss vss npn13G2 Nx=1 selft=0  ; q1, unit 2 of 2
 xq2a c2 nbq vss vss npn13G2 Nx=1 selft=0  ; q2, unit 1 of 16
-xq2b c2 nbq vss vss npn13G2 Nx=1 selft=0
-xq2c c2 nbq vss vss npn13G2 Nx=1 selft=0
-xq2d c2 nbq vss vss npn13G2 Nx=1 selft=0
-xq2e c2 nbq vss vss npn13G2 Nx=1 selft=0
-xq2f c2 nbq vss vss npn13G2 Nx=1 selft=0
-xq2g c2 nbq vss vss npn13G2 Nx=1 selft=0
-xq2h c2 nbq vss vss npn13G2 Nx=1 selft=0
-xq2i c2 nbq vss vss npn13G2 Nx=1 selft=0
-xq2j c2 nbq vss vss npn13G2 Nx=1 selft=0
-xq2k c2 nbq vss vss npn13G2 Nx=1 selft=0
-xq2l c2 nbq vss vss npn13G2 Nx=1 selft=0
-xq2m c2 nbq vss vss npn13G2 Nx=1 selft=0
-xq2n c2 nbq vss vss npn13G2 Nx=1 selft=0
-xq2o c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2b c2 nbq vss vss npn13G2 Nx=1 selft=0  ; q2 unit
+xq2c c2 nbq vss vss npn13G2 Nx=1 selft=0  ; q2 unit
+xq2d c2 nbq vss vss npn13G2 Nx=1 selft=0  ; q2 unit
+xq2e c2 nbq vss vss npn13G2 Nx=1 selft=0  ; q2 unit
+xq2f c2 nbq vss vss npn13G2 Nx=1 selft=0  ; q2 unit
+xq2g c2 nbq vss vss npn13G2 Nx=1 selft=0  ; q2 unit
+xq2h c2 nbq vss vss npn13G2 Nx=1 selft=0  ; q2 unit
+xq2i c2 nbq vss vss npn13G2 Nx=1 selft=0  ; q2 unit
+xq2j c2 nbq vss vss npn13G2 Nx=1 selft=0  ; q2 unit
+xq2k c2 nbq vss vss npn13G2 Nx=1 selft=0  ; q2 unit
+xq2l c2 nbq vss vss npn13G2 Nx=1 selft=0  ; q2 unit
+xq2m c2 nbq vss vss npn13G2 Nx=1 selft=0  ; q2 unit
+xq2n c2 nbq vss vss npn13G2 Nx=1 selft=0  ; q2 unit
+xq2o c2 nbq vss vss npn13G2 Nx=1 selft=0  ; q2 unit
 xq2p c2 nbq vss vss npn13G2 Nx=1 selft=0  ; q2, unit 16 of 16
 
 * collector diodes; q1 collector is pbp, the ptat gate

@@ -9,12 +9,12 @@ xio clk clk_eng en ready rst_n comp flag d_trim0 d_trim1 d_trim2 d_trim3 d_trim4
 
 * comparator output buffer towards the engine
 xcb comp_b comp vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u  ; buffer into the engine bridge, minimum
-xcc comp_b comp vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-xcd comp_eng comp_b vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xce comp_eng comp_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
+xcc comp_b comp vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; twice the nmos
+xcd comp_eng comp_b vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u  ; minimum, drives the bridge only
+xce comp_eng comp_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; twice the nmos
 
 * estimated wire loads between blocks
 cwtap tap vss 30f
 cwref vref vss 30f
-cwcomp comp vss 10f
+cwcomp comp vss 20f
 .ends

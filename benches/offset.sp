@@ -28,6 +28,8 @@ xio clk clk_eng en ready rst_n comp flag d_trim0 d_trim1 d_trim2 d_trim3 d_trim4
 ctap tap 0 20f
 cin tap_in 0 30f
 cflag flag 0 50f
+* comp wire as at the top level
+ccomp comp 0 20f
 
 * comparator output into the engine, buffered as at the top level
 xcb comp_b comp 0 0 sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
@@ -38,7 +40,8 @@ xce comp_eng comp_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* up to 500 iterations a time point: with the default the npn model stalls at some comparator edges
+option method=gear reltol=1e-4 itl4=500
 save v(vdd) v(done) v(comp) v(tap_in) v(vref) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 tran 0.5u 1020u
 let half = v(vdd)[length(time)-1] / 2

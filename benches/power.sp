@@ -22,7 +22,8 @@ cdone done 0 50f
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* up to 500 iterations a time point: with the default the npn model stalls at some comparator edges
+option method=gear reltol=1e-4 itl4=500
 save v(vdd) v(done) i(vdd) v(flag)
 tran 0.5u 800u
 let half = v(vdd)[length(time)-1] / 2

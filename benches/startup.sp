@@ -17,7 +17,8 @@ cref vref 0 20f
 .control
 set num_threads=1
 * the step is capped at 100 ns because the npn model stalls when the kick turns the pair on within one long step
-option method=gear reltol=1e-4
+* up to 500 iterations a time point: with the default the npn model stalls at some comparator edges
+option method=gear reltol=1e-4 itl4=500
 save vref vdd en
 
 * supply ramp, en tied high

@@ -30,6 +30,11 @@ npn model stalls on a hard kick
    the kick to about 1 uA, and the start-up bench caps the step at 100 ns. The same stall hit the
    offset bench at the comparator's regenerative edge.
 
+Weak loop at slow
+   At slow the loop gain is only 11.8 dB (31.8 dB at tt), from the amplifier's low output
+   resistance at 0 C, so nodes A and B sit further apart and the code-8 trip reads 55.1 C against
+   58.1 C at tt. Not fixed yet; it is inside the trip limit.
+
 Held in saturation on a slow ramp at fast
    On a 400 us ramp at the fast corner the reference sat from 0.79 V to 1.12 V with pbp near 0 V and
    vref following vdd, then recovered. Q1 saturates while the collector diode cannot supply it, and
@@ -50,7 +55,10 @@ Running detector that re-kicked a running loop
 
 Supply-good threshold
    The PMOS that compares vdd with vref tripped at 1.13 V at 0.15/4 um (above the slow corner's
-   supply) and at 0.84 V at 1/1 um. At 0.3/2 um it trips at 0.98 V at tt and 1.02 V at slow.
+   supply) and at 0.84 V at 1/1 um. At 0.3/2 um it trips at 0.98 V at tt and 1.02 V at slow on a
+   400 us ramp. On the 1 us ramp of the calibration bench, ready still rises about 0.3 us before
+   vdd reaches 1.08 V, because vref is not up yet and the PMOS sees most of vdd. The engine's
+   16-cycle wait covers that ramp; slower ramps are listed in ``signoff/pending``.
 
 Comparator and trim DAC
 -----------------------
@@ -67,6 +75,26 @@ comp stuck at 0.63 V at fast
 First-stage gain of 40
    A single NMOS load at 0.3 V of drain has gm/gds of 40 to 55 at any length here. The loads are
    self-cascoded.
+
+Resting at mid-rail near the trip
+   With the tap within about 2 mV of vref after done (code 3 at 27 C), comp sat between 0.55 V and
+   1.07 V for the whole 50 us window and the tap moved by 4 mV. The pair's gate charge kicks the
+   tap, whose impedance is above 1 Mohm because the ladder is fed by a current source, and the
+   kick fights the hysteresis. The flag stayed high, but that window took 28,000 time points of a
+   1,400 us run. Not fixed yet; listed in ``signoff/pending``.
+
+Offset at 110 C
+   At fast, calibrated samples trip 1.0 to 1.5 mV below vref, while slow samples stay under
+   0.22 mV. During calibration the input is shorted to vref, whose own leakage shift reaches both
+   inputs; in use the input's gate and junction leakage flows through the 0.8 Mohm source alone.
+   Not fixed yet; listed with the offset row.
+
+ngspice stalls at the comparator edge
+   8 of 20 offset runs and 2 of 10 start-up runs stopped with 'timestep too small', named at an
+   npn13G2, while the circuit moved smoothly (comp at 30 mV and rising). Self-heating on or off,
+   tighter current and charge tolerances, a 100 Gohm shunt and a shorter step did not help. A
+   filter on the comparator's PTAT bias (a PMOS resistor and 1.3 pF) cleared the typical run but
+   not all seeds.
 
 Trim range against step
    A step of at most 0.4 mV and a range of at least +/-12 mV leave a window narrower than the bias
