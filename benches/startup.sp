@@ -17,7 +17,7 @@ cref vref 0 20f
 .control
 set num_threads=1
 * the step is capped at 100 ns because the npn model stalls when the kick turns the pair on within one long step
-* up to 500 iterations a time point: with the default the npn model stalls at some comparator edges
+* up to 500 iterations a time point: with the default the npn model stalls at some fast edges
 option method=gear reltol=1e-4 itl4=500
 save vref vdd en
 

@@ -31,11 +31,11 @@ layout yet.
 |---|---|---|---|---|
 | supply power after calibration, clock stopped | at most 12 uW | 6.33 uW (5.28 uA) | tt | `power` |
 | code-8 trip after calibration | 53 C to 63 C | 58.1 C, 55.1 C, 62.4 C | tt, slow, fast | `trip` |
-| comparator offset after calibration, 10 seeds | at most 1 mV | not met: 8 of 20 runs stall in ngspice; the others read 0.02 to 0.22 mV at slow and 0.05 to 1.46 mV at fast | slow, fast | `offset` |
+| comparator offset after calibration, 10 seeds | at most 1 mV | not met: 6 of 20 runs stall in ngspice; the others read 0.02 to 0.39 mV at slow and 0.75 to 3.16 mV at fast | slow, fast | `offset` |
 | calibration done after the supply reaches 1.08 V | at most 1 ms | 0.384 ms | tt, slow, fast | `calibration` |
 | reference loop phase margin | at least 45 deg | 124.9, 67.2, 117.6 deg | tt, slow, fast | `loop` |
 | wrong flags over the 16 codes | 0 | 0 | tt, slow, fast | `function` |
-| reference settled within 1 mV, 10 seeds | at most 100 us | 13.1 us, worst of the 8 runs that finished | tt | `startup` |
+| reference settled within 1 mV, 10 seeds | at most 100 us | 13.1 us, worst of the 7 runs that finish; 3 stall in ngspice | tt | `startup` |
 | threshold steps, model agreement, code-8 trip spread | | not built (model) | | |
 | engine bench, reset test, slack, routing | | not built (logic, flow) | | |
 | typical power (stretch) | at most 6 uW | 6.33 uW, missed | tt | `power` |
