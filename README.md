@@ -74,7 +74,7 @@ done a comp-switched current lowers the falling threshold by about 1 mV.
 |---|---|
 | analog/ | one SPICE subcircuit a block: ota, reference, startup, ladder (written by sizing/ladder.py), tap_tree, core, comparator, trim_dac, interface, scitrip |
 | rtl/ | cal_engine.sv and its d_cosim wrapper |
-| benches/ | ngspice decks and the trip bench's script; benches/block/ holds block-level decks |
+| benches/ | ngspice decks and the trip bench's script; benches/block/ holds block-level decks whose biases come from kit diodes fed by current sources, and which judge no row |
 | sizing/ | gm/ID sweep deck and sizing scripts, the ladder generator |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests of the measurement and sizing code; tests/cases/ holds the project's own test inputs |
