@@ -1,8 +1,11 @@
 Design notes
 ============
 
-Failures met while building the first whole circuit, each with its cause and the fix. Figures are
-from schematic runs at the typical corner unless a corner is named.
+Failures met while building the first whole circuit, each with its cause and the fix. Every figure
+comes from a schematic run, at the typical corner unless a corner is named: the sign-off benches of
+``signoff run signoff/scitrip.toml``, the block decks under ``benches/block/`` run with
+``signoff sim``, or design-time decks of the core that were not kept (the 400 us supply ramp, the
+operating-point and amplifier sweeps), which describe the block as it was at that step.
 
 Reference
 ---------
