@@ -12,7 +12,7 @@ xmr vref pbf vdd vdd sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u 
 xota nb na vgo n1 vdd vss ota
 
 * bipolar pair, 2 and 16 units, not diode connected
-xq1a pbp na vss vss npn13G2 Nx=1 selft=0  ; q1, unit 1 of 2; self-heating off, it stalls at zero current and is nil at 20 na
+xq1a pbp na vss vss npn13G2 Nx=1 selft=0  ; q1, unit 1 of 2; self-heating off, it is nil at 0.17 ua a unit
 xq1b pbp na vss vss npn13G2 Nx=1 selft=0  ; q1, unit 2 of 2
 xq2a c2 nbq vss vss npn13G2 Nx=1 selft=0  ; q2, unit 1 of 16
 xq2b c2 nbq vss vss npn13G2 Nx=1 selft=0  ; q2 unit
@@ -41,7 +41,7 @@ xmf1 n1c pbp vdd vdd sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u 
 xmn1c n1c n1c n1 vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; cascode diode, fold unit
 xmn1 n1 n1 vss vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; fold unit, also biases the ota tail
 xmo1 m1 n1 vss vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; returns ic1 to a
-xmo1c na n1c m1 vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; cascode, a stays 0.2 v above its vdsat
+xmo1c na n1c m1 vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; cascode, holds xmo1 at the diode side's drain voltage
 xmf2 n2c c2 vdd vdd sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; copies ic2
 xmn2c n2c n2c n2 vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; cascode diode
 xmn2 n2 n2 vss vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; fold unit
