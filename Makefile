@@ -38,11 +38,13 @@ deps:
 
 # whole circuit at the typical corner: calibration, then the flag of every code
 FUNCTION_LOG := build/signoff/scitrip.sim.function/spec/function/tt/run.log
+FUNCTION_POST := build/signoff/scitrip.sim.function/spec/function/tt/post.log
 
 .PHONY: main
 main: engine
 	signoff sim signoff/scitrip.toml function --corner tt
-	grep -E '^(die at|code [0-9]+ threshold)' $(FUNCTION_LOG)
+	grep -E '^(die_c|flag_code[0-9]+) = ' $(FUNCTION_LOG)
+	cat $(FUNCTION_POST)
 
 # unit tests of the project's own measurement code, then sign-off on every configuration
 .PHONY: test

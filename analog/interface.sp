@@ -1,5 +1,5 @@
 * clock, trim, cal and done buffers, reset and flag gates
-.subckt interface clk clk_eng en ready rst_n comp flag d_trim0 d_trim1 d_trim2 d_trim3 d_trim4 d_trim5 d_cal d_done trim0 trim1 trim2 trim3 trim4 trim5 cal done vdd vss
+.subckt interface clk clk_eng en ready rst_n comp comp_eng flag d_trim0 d_trim1 d_trim2 d_trim3 d_trim4 d_trim5 d_cal d_done trim0 trim1 trim2 trim3 trim4 trim5 cal done vdd vss
 
 * clock input
 xm1 clk_b clk vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; long l limits crowbar while a slow pin edge crosses mid-rail
@@ -22,6 +22,12 @@ xm13 flag_b comp vdd vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u
 xm14 flag_b done vdd vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; as xm13
 xm15 flag flag_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; pin driver, a few pf in a few ns
 xm16 flag flag_b vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; twice the nmos
+
+* comp buffer towards the engine
+xm49 comp_b comp vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u  ; minimum, one gate of load on comp
+xm50 comp_b comp vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; twice the nmos
+xm51 comp_eng comp_b vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u  ; minimum, drives the bridge only
+xm52 comp_eng comp_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; twice the nmos
 
 * trim buffers
 xm17 trim0_b d_trim0 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; minimum, the engine output has sharp edges

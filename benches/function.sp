@@ -48,8 +48,10 @@ echo "die_c = $temp"
 let code = 0
 while code < 16
   let sample_at = 645e-6 + 50e-6 * code
+  * a failed measure keeps its old value, so a missing sample prints -2, which the post step refuses
+  let flag_level = -1
   meas tran flag_level find v(flag) at=$&sample_at
-  let high = flag_level gt half
+  let high = (flag_level gt half) - 2 * (flag_level lt 0)
   echo "flag_code$&code = $&high"
   let code = code + 1
 end

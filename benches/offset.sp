@@ -2,18 +2,11 @@ scitrip comparator offset after calibration
 * the core supplies the biases and vref; after calibration the positive input is ramped
 * slowly through vref behind a ladder-like impedance and the rising trip is read against vref
 
-vdd vdd 0 pwl(0 0 1u {vdd})
-ven en_pin 0 pwl(0 0 1u {vdd})
-ren en_pin en 1k
+.include benches/ramp_code8.inc
 * clock for calibration, stopped low after 600 us
 vclk clk_free 0 pulse(0 {vdd} 5u 10n 10n 4.99u 10u)
 bclk clk_pin 0 v = v(clk_free) * (time < 602u)
 rclk clk_pin clk 1k
-vc3 c3_pin 0 pwl(0 0 1u {vdd})
-rc3 c3_pin code3 1k
-rc0 code0 0 1k
-rc1 code1 0 1k
-rc2 code2 0 1k
 
 * input: vref - 4 mV until 610 us, then up by 20 uV/us to vref + 4 mV
 btap tap_src 0 v = v(vref) - 4m + 8m * min(max((time - 610u) / 400u, 0), 1)
@@ -22,7 +15,7 @@ rtap tap_src tap_in 800k
 xcore en code0 code1 code2 code3 tap vref pbp pbf pbf ready vdd 0 core
 xcmp tap_in vref cal done comp o1p o1m pbp pbf vdd 0 comparator
 xdac trim0 trim1 trim2 trim3 trim4 trim5 o1p o1m pbf vdd 0 trim_dac
-xio clk clk_eng en ready rst_n comp flag d_trim0 d_trim1 d_trim2 d_trim3 d_trim4 d_trim5 d_cal d_done
+xio clk clk_eng en ready rst_n comp comp_eng flag d_trim0 d_trim1 d_trim2 d_trim3 d_trim4 d_trim5 d_cal d_done
 + trim0 trim1 trim2 trim3 trim4 trim5 cal done vdd 0 interface
 * the core's own tap stays on the tree, loaded as in use
 ctap tap 0 20f
@@ -31,11 +24,6 @@ cflag flag 0 50f
 * comp wire as at the top level
 ccomp comp 0 20f
 
-* comparator output into the engine, buffered as at the top level
-xcb comp_b comp 0 0 sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xcc comp_b comp vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
-xcd comp_eng comp_b 0 0 sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xce comp_eng comp_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
 .include benches/engine.inc
 
 .control

@@ -1,17 +1,10 @@
 scitrip supply power after calibration with the clock stopped, code 8
 
-vdd vdd 0 pwl(0 0 1u {vdd})
-ven en_pin 0 pwl(0 0 1u {vdd})
-ren en_pin en 1k
+.include benches/ramp_code8.inc
 * clock for calibration, stopped low after 600 us
 vclk clk_free 0 pulse(0 {vdd} 5u 10n 10n 4.99u 10u)
 bclk clk_pin 0 v = v(clk_free) * (time < 602u)
 rclk clk_pin clk 1k
-vc3 c3_pin 0 pwl(0 0 1u {vdd})
-rc3 c3_pin code3 1k
-rc0 code0 0 1k
-rc1 code1 0 1k
-rc2 code2 0 1k
 
 .include analog/scitrip.sp
 xdut en clk code0 code1 code2 code3 flag done clk_eng rst_n comp_eng

@@ -1,15 +1,8 @@
 * trip bench, first run: calibration at the corner, code 8 on the pins
 
-vdd vdd 0 pwl(0 0 1u {vdd})
-ven en_pin 0 pwl(0 0 1u {vdd})
-ren en_pin en 1k
+.include $ROOT/benches/ramp_code8.inc
 vclk clk_pin 0 pulse(0 {vdd} 5u 10n 10n 4.99u 10u)
 rclk clk_pin clk 1k
-vc3 c3_pin 0 pwl(0 0 1u {vdd})
-rc3 c3_pin code3 1k
-rc0 code0 0 1k
-rc1 code1 0 1k
-rc2 code2 0 1k
 
 .include $ROOT/analog/scitrip.sp
 xdut en clk code0 code1 code2 code3 flag done clk_eng rst_n comp_eng

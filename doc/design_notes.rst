@@ -51,6 +51,12 @@ ready high at 0.6 V
    condition and the kick's pull-up is too weak to hold kick high at that supply. ready now needs a
    copy of Q1's collector current to beat a sixth of the branch current.
 
+Running detector dead at low supply
+   A running detector that compared the collector copy with a sixth of the branch current, with a
+   leaking NMOS to settle the dead state, left the loop dead at slow on a 400 us ramp: at 0.5 V
+   the logic could not kick, and leakage alone pulled the detector high. The kick went back to
+   its weak pull-up, and the ratio detector now serves ready only.
+
 Running detector that re-kicked a running loop
    A running detector with a fixed NMOS sink (four 0.15/20 um devices, gate on en) sank 0.67 uA at
    1.2 V, more than the collector copy, and kicked a running loop above 1.19 V at slow. The kick
@@ -124,6 +130,10 @@ Loop phase that rises
    The two paths from pbf through nodes A and B subtract, so the loop phase rises above 0 degrees
    before crossover. The margin is taken as 180 degrees less the magnitude of the continuous phase.
 
+make main read lines the bench no longer printed
+   After the flag count moved into ``benches/measure.py``, the main job still looked for the old
+   per-code lines and would have failed. It now prints the flag figures and the count.
+
 Engine not loaded in the trip bench
    In the trip bench's own decks the d_cosim path kept ``$ROOT``, the library did not load, and done
    never rose, without an error from ngspice. The bench now writes ``$ROOT`` out as signoff does for
@@ -132,7 +142,8 @@ Engine not loaded in the trip bench
 DC sweep through the comparator's transition
    The trip sweep failed to converge at the trip temperature and at the first operating point. A
    100 Gohm shunt on every node (``rshunt``) lets it through. done is held low in the sweep, which
-   leaves the rising trip in place.
+   leaves the rising trip in place. With reltol 1e-3 the same sweep read 56.9 C against 58.1 C at
+   1e-4, so the trip bench keeps 1e-4.
 
 Engine timing reading
    A comparator model updated on the rising clock edge is seen one edge late, and the 3-cycle SAR

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reading the specification and the plan side by side, by
 hand calculation from the kit's model files. A second set of cases came later from the same kind of
 reading. Every finding that held for the plan is listed here with the test or run that covers it.
-Findings whose covering run does not exist yet are also in ``signoff/pending``.
+Findings whose covering run does not exist yet are also in ``signoff/pending``. Figures in the
+fixes come from schematic runs: the sign-off benches named in the last column, or design-time runs
+of the core schematic (an operating point at 27 C, a 400 us supply ramp) that were not kept.
 
 Plan review
 -----------

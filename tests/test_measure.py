@@ -109,3 +109,11 @@ def test_command_fails_on_a_missing_figure(tmp_path):
     result = run_command(tmp_path, "flags", "die_c = 27\nflag_code0 = 1\n")
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+def test_flags_refuses_a_missing_sample():
+    found = {"die_c": 27.0, **{f"flag_code{code}": float(flag) for code, flag in enumerate(typical_flags())}}
+    assert measure.flags(found) == {"codes_counted": 14, "flag_errors": 0}
+    found["flag_code9"] = -2.0
+    with pytest.raises(measure.BenchError):
+        measure.flags(found)

@@ -63,7 +63,9 @@ branch current (pbf) feeds the trim DAC. Tap n sits at 283.15 / (283.15 + 6 n) o
 it crosses vref at 10 C + 6 C x n.
 
 At power-up the start-up kicks the mirror gate until a copy of Q1's collector current takes over,
-and ready rises once that copy beats a sixth of the branch current and vdd is about 1 V. The engine
+and ready rises once that copy beats a sixth of the branch current and vdd is near 1 V (0.98 V at
+tt and 1.02 V at slow on a 400 us ramp of the core schematic, a design-time run that was not kept;
+on a 1 us ramp ready comes earlier, see `signoff/pending`). The engine
 then waits 16 cycles, shorts the comparator's input to vref, runs the 6-bit search at 3 cycles per
 bit (one retry at code 0 or 63), releases the input and raises done, 39 cycles after ready. After
 done a comp-switched current lowers the falling threshold by about 1 mV.
