@@ -93,7 +93,7 @@ Resting at mid-rail near the trip
    1,400 us run. Not fixed yet; listed in ``signoff/pending``.
 
 Offset at 110 C
-   At fast, calibrated samples trip 0.75 to 3.2 mV below vref, while slow samples stay under
+   At fast, calibrated samples trip 1.2 to 4.0 mV below vref, while slow samples stay under
    0.4 mV. During calibration the input is shorted to vref, whose own leakage shift reaches both
    inputs; in use the input's gate and junction leakage flows through the 0.8 Mohm source alone.
    Not fixed yet; listed with the offset row.
@@ -104,7 +104,7 @@ ngspice stalls at the comparator edge
    tighter current and charge tolerances, a 100 Gohm shunt and a shorter step did not help. A
    filter on the comparator's PTAT bias (a PMOS resistor and 1.3 pF) cleared the typical run but
    not all seeds. A 20 fF wire load on comp and 500 iterations a time point cleared the failing
-   seed that was traced, but 6 of 20 offset runs and 3 of 10 start-up runs still stall. Open.
+   seed that was traced, but 4 of 20 offset runs and 3 of 10 start-up runs still stall. Open.
 
 Trim range against step
    A step of at most 0.4 mV and a range of at least +/-12 mV leave a window narrower than the bias

@@ -31,7 +31,7 @@ layout yet.
 |---|---|---|---|---|
 | supply power after calibration, clock stopped | at most 12 uW | 6.33 uW (5.28 uA) | tt | `power` |
 | code-8 trip after calibration | 53 C to 63 C | 58.1 C, 55.1 C, 62.4 C | tt, slow, fast | `trip` |
-| comparator offset after calibration, 10 seeds | at most 1 mV | not met: 6 of 20 runs stall in ngspice; the others read 0.02 to 0.39 mV at slow and 0.75 to 3.16 mV at fast | slow, fast | `offset` |
+| comparator offset after calibration, 10 seeds | at most 1 mV | not met: 4 of 20 runs stall in ngspice; the others read 0.02 to 0.36 mV at slow and 1.22 to 3.99 mV at fast | slow, fast | `offset` |
 | calibration done after the supply reaches 1.08 V | at most 1 ms | 0.384 ms | tt, slow, fast | `calibration` |
 | reference loop phase margin | at least 45 deg | 124.9, 67.2, 117.6 deg | tt, slow, fast | `loop` |
 | wrong flags over the 16 codes | 0 | 0 | tt, slow, fast | `function` |
@@ -89,7 +89,8 @@ SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command, whi
 PATH. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 everything that failed is on the pending list.
 
-Whole circuit at the typical corner, calibration and then the flag of every code:
+Whole circuit at the typical corner, calibration and then the flag of every code (about 15
+minutes of CPU, most of it in the code-3 window, see `signoff/pending`):
 
     make main
 
