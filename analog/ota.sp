@@ -1,15 +1,20 @@
 * five-transistor ota, nmos input pair
 * out follows inp; in the reference inp is node b and inm is node a
-.subckt ota inp inm out nbias vdd vss
+.subckt ota inp inm out pbf vdd vss
 
 * input pair
-xm1 x inp tail vss sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; long l, weak-inversion early voltage is only 2 to 4 v here
-xm2 out inm tail vss sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; matches xm1
+xm1 x inp tail vss sg13_lv_nmos w=4u l=64u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; 256 um2 for about 0.34 mV of pair offset sigma; w/l of 1/16 keeps vgs high, so the pair stays out of triode at 0 c and 1.08 v
+xm2 out inm tail vss sg13_lv_nmos w=4u l=64u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; matches xm1
 
 * mirror load
-xm3 x x vdd vdd sg13_lv_pmos w=0.45u l=4u ad=0.15p as=0.15p pd=1.58u ps=1.58u  ; same current density as the main mirror, so x sits at pbf and the systematic offset cancels
-xm4 out x vdd vdd sg13_lv_pmos w=0.45u l=4u ad=0.15p as=0.15p pd=1.58u ps=1.58u  ; matches xm3
+xm3 x x vdd vdd sg13_lv_pmos w=4u l=32u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; half a flat unit at half its current, so x sits at pbf and the systematic offset cancels
+xm4 out x vdd vdd sg13_lv_pmos w=4u l=32u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; matches xm3
 
-* tail, one fold unit of ptat current
-xm5 tail nbias vss vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; same unit as the fold diodes, about 0.33 ua
+* tail from a flat copy
+* the tail follows the mirror gate it drives, so it can never outgrow its own load;
+* the stacked diodes hold the copy's drain near the loads' so its current matches theirs
+xm5 ntc pbf vdd vdd sg13_lv_pmos w=4u l=32u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; half a flat unit
+xm8 ntc ntc nt vss sg13_lv_nmos w=1u l=16u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; level diode
+xm6 nt nt vss vss sg13_lv_nmos w=1u l=16u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; tail diode
+xm7 tail nt vss vss sg13_lv_nmos w=2u l=16u ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; twice the diode, one flat unit's current
 .ends

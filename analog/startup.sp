@@ -1,41 +1,94 @@
-* diode-and-switch start-up with ready detector
-* the kick release and ready both sense a copy of q1's collector current, never node a's voltage
+* start-up window on the ptat current, kick, bounded reset and ready
+* the window has its own reference, a current from vdd through rhigh, so neither dead nor saturated loop can fool it
 .subckt startup en pbf pbp vref ready vdd vss
 
 * local enable inverter
 xmei enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; logic, idle
 xmen enb en vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u  ; logic, idle
 
-* kick: a weak pull-up against a copy of q1's collector current
-xmss sn pbp vdd vdd sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; one ptat unit, about 0.33 ua when running
-xmsn sn sn vss vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; fold unit
-xmpd kick sn vss vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; sinks the sensed current from kick
-xmu1 kick enb u1 vdd sg13_lv_pmos w=0.15u l=20u ad=0.05p as=0.05p pd=0.98u ps=0.98u  ; 64 to 150 na over corners, release between a fifth and a half of ic1
-xmu2 u1 enb u2 vdd sg13_lv_pmos w=0.15u l=20u ad=0.05p as=0.05p pd=0.98u ps=0.98u  ; as xmu1
-xmu3 u2 enb vdd vdd sg13_lv_pmos w=0.15u l=20u ad=0.05p as=0.05p pd=0.98u ps=0.98u  ; as xmu1
-xmkd kick enb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; en low keeps the kick off
-xmk pbf kick kd vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; switch
-xmd kd kd vss vss sg13_lv_nmos w=0.3u l=4u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; diode, limits the kick to about 1 ua; a harder kick stalls the npn model
+* window reference, about 0.25 ua at 1.2 v
+xmrs rtop enb vdd vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; en switch
+xrw1 rtop rw1 vss rhigh w=0.5u l=150u  ; 8 of 3.3 mohm in all
+xrw2 rw1 rw2 vss rhigh w=0.5u l=150u
+xrw3 rw2 rw3 vss rhigh w=0.5u l=150u
+xrw4 rw3 rw4 vss rhigh w=0.5u l=150u
+xrw5 rw4 rw5 vss rhigh w=0.5u l=150u
+xrw6 rw5 rw6 vss rhigh w=0.5u l=150u
+xrw7 rw6 rw7 vss rhigh w=0.5u l=150u
+xrw8 rw7 nref vss rhigh w=0.5u l=150u
+xmref nref nref vss vss sg13_lv_nmos w=1u l=8u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; reference diode
 
-* running: the collector current copy against a sixth of the branch current
-* in the stuck state the branch current flows with the pair nearly off, so ic1 loses there
-xmrs run pbp vdd vdd sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; one ptat unit
-xmrf rd pbf vdd vdd sg13_lv_pmos w=0.33u l=4u ad=0.11p as=0.11p pd=1.34u ps=1.34u  ; a sixth of i_f, about 0.13 ua
-xmrd rd rd vss vss sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; diode for the sinks
-xmrk run rd vss vss sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; ratio sink on run
-xmdo run enb vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u  ; en low holds run low
+* low edge: one ptat unit against half the reference, about 0.12 ua
+xmlc lo pbp vdd vdd sg13_lv_pmos w=4u l=16u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; ptat unit
+xmls lo nref vss vss sg13_lv_nmos w=1u l=16u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; half the diode's w/l
 
-* supply good: vref against vdd, set near 1.0 v
-xmvg vgood vref vdd vdd sg13_lv_pmos w=0.3u l=2u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; beats the sink above about 1.0 v at tt and slow
-xmvs vgood rd vss vss sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; flat sink, about 0.13 ua
+* high edge: a quarter ptat unit against twice the reference, about 2 ua of ptat current
+xmhc hi pbp vdd vdd sg13_lv_pmos w=1u l=16u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; quarter unit
+xmhs hi nref vss vss sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; twice the diode
+xmhd hi enb vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u  ; en low clears the high verdict, so en rising brings no stale reset
 
-* ready = en and run and vgood
-xmn1 rdy_n run s1 vss sg13_lv_nmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; nand3, long l as run and vgood move slowly
-xmn2 s1 vgood s2 vss sg13_lv_nmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; as xmn1
-xmn3 s2 en vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; as xmn1
-xmp1 rdy_n run vdd vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; as xmn1
-xmp2 rdy_n vgood vdd vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; as xmn1
-xmp3 rdy_n en vdd vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; as xmn1
+* flat copy: the kick pauses once the mirror carries about 1.2 times its current, because
+* nodes a and b lag the mirror by several us and a kick held until q1 conducts overshoots into saturation
+xmfc fl pbf vdd vdd sg13_lv_pmos w=1u l=16u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; quarter flat unit
+xmfs fl nref vss vss sg13_lv_nmos w=1u l=16u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; half the reference
+
+* kick on the low edge only: kick = en and not lo and not fl
+xmkp1 kick lo k1 vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; nor3, long l as lo and fl move slowly
+xmkp2 k1 enb k2 vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; nor3
+xmkp3 k2 fl vdd vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; nor3
+xmkn1 kick lo vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u  ; nor3
+xmkn2 kick enb vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u  ; nor3
+xmkn3 kick fl vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u  ; nor3
+* two long switches in series: at 110 c one short switch leaks a few na out of pbf, which the ota
+* must supply, and that moved nodes a and b 1.6 mV apart
+xmk pbf kick kk vss sg13_lv_nmos w=0.3u l=4u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; switch
+xmk2 kk kick kd vss sg13_lv_nmos w=0.3u l=4u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; switch
+xmd kd nref vss vss sg13_lv_nmos w=1u l=8u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; the reference current, about 0.25 ua, a few uA less than a diode-limited kick
+
+* verdict filters
+* each verdict moves 2 pf with about 30 na from the reference, about 30 us either way,
+* longer than the loop's recovery from a supply step
+xmpr pref nref vss vss sg13_lv_nmos w=0.3u l=20u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; about an eighth of the reference
+xmpd2 pref pref vdd vdd sg13_lv_pmos w=1u l=8u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; pmos bias for the filter sources
+
+xflu fl1 pref vdd vdd sg13_lv_pmos w=0.3u l=20u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; filter source
+xflp flo lo fl1 vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; lo low charges flo
+xfln flo lo fl2 vss sg13_lv_nmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; lo high discharges flo
+xfld fl2 nref vss vss sg13_lv_nmos w=0.3u l=20u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; filter sink
+xflc vdd flo cap_cmim w=36u l=36u  ; about 2 pf to vdd, so flo starts at vdd and lo counts as bad until it is proven
+xfli1 lof flo vdd vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; restores the edge
+xfli2 lof flo vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u  ; restores the edge
+
+xfhu fh1 pref vdd vdd sg13_lv_pmos w=0.3u l=20u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; filter source
+xfhp fhi hi fh1 vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; hi low charges fhi
+xfhn fhi hi fh2 vss sg13_lv_nmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; hi high discharges fhi
+xfhd fh2 nref vss vss sg13_lv_nmos w=0.3u l=20u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; filter sink
+xfhc vdd fhi cap_cmim w=36u l=36u  ; to vdd, so hif starts low and no reset comes at power-up
+xfhi1 hif fhi vdd vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; restores the edge
+xfhi2 hif fhi vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u  ; restores the edge
+
+* bounded reset on the high edge: rst_b = not (en and hif)
+* the reset kills the ptat current at once, so it lasts one filter time and the loop restarts from dead
+xmrn1 rst_b hif rn1 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; nand
+xmrn2 rn1 en vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; nand
+xmrp1 rst_b hif vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; nand
+xmrp2 rst_b en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; nand
+xmrf pbf rst_b vdd vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; pulls the mirror gate to vdd, beats the kick and the ota
+xmrq pbp rst_b vdd vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; pulls the ptat gate to vdd
+
+* supply good: vdd - vref against a reference sink, near 1.0 v
+xmvg vgood vref vdd vdd sg13_lv_pmos w=0.3u l=2u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; trips near 1.0 v
+xmvs vgood nref vss vss sg13_lv_nmos w=0.5u l=8u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; half the reference current
+
+* ready = en and vgood and lof and not hif
+xmn1 rdy_n en s1 vss sg13_lv_nmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; nand4, long l as the inputs move slowly
+xmn2 s1 vgood s2 vss sg13_lv_nmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; nand4
+xmn3 s2 lof s3 vss sg13_lv_nmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; nand4
+xmn4 s3 fhi vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; nand4, fhi is hif inverted
+xmp1 rdy_n en vdd vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; nand4
+xmp2 rdy_n vgood vdd vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; nand4
+xmp3 rdy_n lof vdd vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; nand4
+xmp4 rdy_n fhi vdd vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; nand4
 xmo1 ready rdy_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; output inverter
-xmo2 ready rdy_n vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u  ; half the pmos, a static load only
+xmo2 ready rdy_n vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u  ; output inverter
 .ends

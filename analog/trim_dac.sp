@@ -2,22 +2,25 @@
 
 * flat current, a pbf copy stacked six high
 * six devices in series give 1/24 of the unit w/l, about 70 nA at tt, so no device needs a sub-minimum width
-xstack1 stack1 pbf vdd vdd sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; unit l of the pbf mirror
-xstack2 stack2 pbf stack1 vdd sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; unit l of the pbf mirror
-xstack3 stack3 pbf stack2 vdd sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; unit l of the pbf mirror
-xstack4 stack4 pbf stack3 vdd sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; unit l of the pbf mirror
-xstack5 stack5 pbf stack4 vdd sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; unit l of the pbf mirror
-xstack6 split pbf stack5 vdd sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; unit l of the pbf mirror
+xstack1 stack1 pbf vdd vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; flat unit
+xstack2 stack2 pbf stack1 vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; flat unit
+xstack3 stack3 pbf stack2 vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; flat unit
+xstack4 stack4 pbf stack3 vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; flat unit
+xstack5 stack5 pbf stack4 vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; flat unit
+xstack6 split pbf stack5 vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; flat unit
 
 * binary split
 * every finger shares source, gate and well, so the current divides by finger count whatever the corner.
-* the gate sits on pbf to hold the split node near 0.7 V, above the first-stage outputs.
-xsplit0 branch0 pbf split split sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; one unit, 2 um fingers for about 4% current sigma
-xsplit1 branch1 pbf split split sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; 2 unit fingers
-xsplit2 branch2 pbf split split sg13_lv_pmos w=8u l=1u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u ; 4 unit fingers
-xsplit3 branch3 pbf split split sg13_lv_pmos w=16u l=1u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u ; 8 unit fingers
-xsplit4 branch4 pbf split split sg13_lv_pmos w=32u l=1u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u ; 16 unit fingers
-xsplit5 branch5 pbf split split sg13_lv_pmos w=64u l=1u ng=32 ad=12.16p as=12.76p pd=76.16u ps=80.76u ; 32 unit fingers
+* the gate sits on pbf, which holds the split node 0.8 V to 0.9 V, above the first-stage outputs near the trip.
+* 8 um2 fingers give about 2% current sigma, which keeps the 31 to 32 step within half a step
+xsplit0 branch0 pbf split split sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; one unit
+xsplit1 branch1 pbf split split sg13_lv_pmos w=4u l=4u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; 2 unit fingers
+xsplit2 branch2 pbf split split sg13_lv_pmos w=8u l=4u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u ; 4 unit fingers
+xsplit3 branch3 pbf split split sg13_lv_pmos w=16u l=4u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u ; 8 unit fingers
+xsplit4 branch4 pbf split split sg13_lv_pmos w=32u l=4u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u ; 16 unit fingers
+xsplit5 branch5 pbf split split sg13_lv_pmos w=64u l=4u ng=32 ad=12.16p as=12.76p pd=76.16u ps=80.76u ; 32 unit fingers
+* 8 more fingers go to ground, which sets the step to 63/71 of what the stack alone would give
+xdump vss pbf split split sg13_lv_pmos w=16u l=4u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u ; 8 unit fingers, trims the step under 0.4 mV
 
 * steering switches
 * a set bit sends its branch into o1p and pushes comp high

@@ -9,11 +9,16 @@ vclk clk_free 0 pulse(0 {vdd} 5u 10n 10n 4.99u 10u)
 bclk clk_pin 0 v = v(clk_free) * (time < 602u)
 rclk clk_pin clk 1k
 
-* codes 0 to 15 from 600 us, 50 us each, binary count on the pins
-vc0 c0_pin 0 pulse(0 {vdd} 650u 10n 10n 49.99u 100u)
-vc1 c1_pin 0 pulse(0 {vdd} 700u 10n 10n 99.99u 200u)
-vc2 c2_pin 0 pulse(0 {vdd} 800u 10n 10n 199.99u 400u)
-vc3 c3_pin 0 pulse(0 {vdd} 1000u 10n 10n 399.99u 800u)
+* codes 0 to 15 from 600 us, 50 us each, binary count on the pins; then code 2 and a step to code 3
+* at 1450 us, which lowers the tap through vref and makes the flag fall against the hysteresis
+vc0 c0_pin 0 pwl(0 0 650u 0 650.01u {vdd} 700u {vdd} 700.01u 0 750u 0 750.01u {vdd} 800u {vdd} 800.01u 0
++ 850u 0 850.01u {vdd} 900u {vdd} 900.01u 0 950u 0 950.01u {vdd} 1000u {vdd} 1000.01u 0 1050u 0 1050.01u {vdd}
++ 1100u {vdd} 1100.01u 0 1150u 0 1150.01u {vdd} 1200u {vdd} 1200.01u 0 1250u 0 1250.01u {vdd} 1300u {vdd}
++ 1300.01u 0 1350u 0 1350.01u {vdd} 1400u {vdd} 1400.01u 0 1450u 0 1450.01u {vdd})
+vc1 c1_pin 0 pwl(0 0 700u 0 700.01u {vdd} 800u {vdd} 800.01u 0 900u 0 900.01u {vdd} 1000u {vdd} 1000.01u 0
++ 1100u 0 1100.01u {vdd} 1200u {vdd} 1200.01u 0 1300u 0 1300.01u {vdd})
+vc2 c2_pin 0 pwl(0 0 800u 0 800.01u {vdd} 1000u {vdd} 1000.01u 0 1200u 0 1200.01u {vdd} 1400u {vdd} 1400.01u 0)
+vc3 c3_pin 0 pwl(0 0 1000u 0 1000.01u {vdd} 1400u {vdd} 1400.01u 0)
 rc0 c0_pin code0 1k
 rc1 c1_pin code1 1k
 rc2 c2_pin code2 1k
@@ -31,8 +36,8 @@ cdone done 0 50f
 set num_threads=1
 * up to 500 iterations a time point: with the default the npn model stalls at some comparator edges
 option method=gear reltol=1e-4 itl4=500
-save v(vdd) v(flag) v(done) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4) v(xdut.trim5) v(xdut.vref) v(xdut.tap)
-tran 0.5u 1400u
+save v(vdd) v(flag) v(done) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4) v(xdut.trim5) v(xdut.vref) v(xdut.tap) v(xdut.comp) v(xdut.xcmp.hold)
+tran 0.5u 1500u
 
 let half = v(vdd)[length(time)-1] / 2
 meas tran done_at when v(done)=$&half rise=1
@@ -55,6 +60,42 @@ while code < 16
   echo "flag_code$&code = $&high"
   let code = code + 1
 end
+* falling code step, code 2 to 3 at 1450 us, which crosses vref only with the die between the two
+* thresholds (22 C and 28 C); the hysteresis is on while the flag is high, the margin is read before
+* the step and where the flag settles, and the edge time shows whether comp passes mid-rail cleanly
+let step_applies = ($temp gt 22) * ($temp lt 28)
+echo "step_applies = $&step_applies"
+if step_applies
+  meas tran step_flag_before find v(flag) at=1445u
+  meas tran step_hold_before find v(xdut.xcmp.hold) at=1445u
+  meas tran step_tap_before find v(xdut.tap) at=1445u
+  meas tran step_vref_before find v(xdut.vref) at=1445u
+  meas tran step_flag_after find v(flag) at=1495u
+  meas tran step_hold_after find v(xdut.xcmp.hold) at=1495u
+  meas tran step_tap_after find v(xdut.tap) at=1495u
+  meas tran step_vref_after find v(xdut.vref) at=1495u
+  let high_level = 0.9 * v(vdd)[length(time)-1]
+  let low_level = 0.1 * v(vdd)[length(time)-1]
+  meas tran comp_high_at when v(xdut.comp)=$&high_level fall=1 td=1450u
+  meas tran comp_low_at when v(xdut.comp)=$&low_level fall=1 td=1450u
+  let step_margin_before_mv = (step_tap_before - step_vref_before) * 1e3
+  let step_margin_after_mv = (step_tap_after - step_vref_after) * 1e3
+  let step_decision_us = (comp_high_at - 1450e-6) * 1e6
+  let step_edge_ns = (comp_low_at - comp_high_at) * 1e9
+  let step_flag_before = step_flag_before gt half
+  let step_flag_after = step_flag_after gt half
+  let step_hold_before = step_hold_before gt half
+  let step_hold_after = step_hold_after gt half
+  echo "step_flag_before = $&step_flag_before"
+  echo "step_flag_after = $&step_flag_after"
+  echo "step_hold_before = $&step_hold_before"
+  echo "step_hold_after = $&step_hold_after"
+  echo "step_margin_before_mv = $&step_margin_before_mv"
+  echo "step_margin_after_mv = $&step_margin_after_mv"
+  echo "step_decision_us = $&step_decision_us"
+  echo "step_edge_ns = $&step_edge_ns"
+end
+
 let done_ms = done_at * 1e3
 echo "done_ms = $&done_ms"
 echo "trim_code = $&trim_code"

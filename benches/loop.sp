@@ -10,17 +10,28 @@ vc3 code3 0 {vdd}
 xdut en code0 code1 code2 code3 tap vref pbp pbf vgo ready vdd 0 core
 vprobe vgo pbf dc 0 ac 0
 iprobe 0 pbf dc 0 ac 0
-* next stage: the comparator's input gates, its ptat tail and the trim dac's flat sources
+* next stage: the comparator and trim dac as in use, calibration switch open, code 32
 ctap tap 0 20f
-cref vref 0 20f
-xtail ntail pbp vdd vdd sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xtail2 ntail pbp vdd vdd sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-vtail ntail 0 0.6
-xdac ndac pbf vdd vdd sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-vdac ndac 0 0.6
+xcmp tap vref 0 0 comp o1p o1m pbp pbf vdd 0 comparator
+xdac 0 0 0 0 0 tvdd o1p o1m pbf vdd 0 trim_dac
+vtrim tvdd 0 {vdd}
+ccomp comp 0 20f
+* ptat copy that shows the operating point is the intended one; the dc solution is steered there
+* by nodesets near the operating point, and refused by the post step if it lands elsewhere
+xprobe iprobe_n pbp vdd vdd sg13_lv_pmos w=4u l=16u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+vptat iprobe_n 0 0.3
+
+.nodeset v(pbf)={vdd-0.53} v(pbp)={vdd-0.52} v(vref)=0.47
 
 .control
 set num_threads=1
+op
+let ptat_ua = i(vptat)*1e6
+let vref_v = v(vref)
+let ab_mv = (v(xdut.na) - v(xdut.nb))*1e3
+echo "vref_v = $&vref_v"
+echo "ptat_ua = $&ptat_ua"
+echo "ab_mv = $&ab_mv"
 alter @vprobe[acmag]=1
 alter @iprobe[acmag]=0
 ac dec 20 10 100meg
@@ -35,6 +46,8 @@ let phase = 180/pi*cph(loop)
 meas ac crossover_hz when gain_db=0 fall=1
 meas ac phase_at find phase at=crossover_hz
 let dc_gain_db = gain_db[0]
+let dc_phase_deg = phase[0]
+echo "dc_phase_deg = $&dc_phase_deg"
 echo "dc_gain_db = $&dc_gain_db"
 let crossover_khz = crossover_hz/1e3
 echo "crossover_khz = $&crossover_khz"

@@ -10,6 +10,8 @@ import pathlib
 import re
 import sys
 
+import hysteresis
+
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S*)\s*$", re.MULTILINE)
 CODES = 16
 
@@ -71,11 +73,41 @@ def flag_errors(die_c, flags, guard_c=5.0):
     return errors, counted
 
 
+# the intended operating point of the core: the legitimate ptat current runs from about 0.24 ua
+# to 0.52 ua over corners, temperature and mismatch; the saturated state carries microamps and
+# puts vref near vdd, the dead state carries nothing
+# and so does the ladder top, which reaches vdd; 0.3 V to 0.85 V spans 0 C to 110 C at every corner
+VREF_RANGE_V = (0.43, 0.53)
+PTAT_RANGE_UA = (0.2, 0.6)
+LADDER_TOP_RANGE_V = (0.3, 0.85)
+
+
+def inside(name, value, bounds, unit):
+    low, high = bounds
+    if not low <= value <= high:
+        raise BenchError(f"{name} {value:.4f} {unit} is outside {low} to {high} {unit}: not the intended state")
+
+
+def intended_state(vref_v, ptat_ua=None, ladder_top_v=None):
+    """Refuse an operating point outside the reference's intended state."""
+    if (ptat_ua is None) == (ladder_top_v is None):
+        raise BenchError("the state check needs the ptat copy or the ladder top, one of them")
+    inside("vref", vref_v, VREF_RANGE_V, "V")
+    if ptat_ua is not None:
+        inside("ptat copy", ptat_ua, PTAT_RANGE_UA, "uA")
+    else:
+        inside("ladder top", ladder_top_v, LADDER_TOP_RANGE_V, "V")
+
+
 def settle(found):
     return {"settle_us": slower(required(found, "supply_start_us"), required(found, "en_start_us"))}
 
 
 def margin(found):
+    intended_state(required(found, "vref_v"), required(found, "ptat_ua"))
+    dc_phase = required(found, "dc_phase_deg")
+    if abs(dc_phase) > 45.0:
+        raise BenchError(f"loop phase {dc_phase:.1f} deg at dc: the loop gain is not positive there")
     return {"phase_margin_deg": phase_margin(required(found, "phase_at_crossover_deg"))}
 
 
@@ -83,7 +115,11 @@ def flags(found):
     die = required(found, "die_c")
     read = [required(found, f"flag_code{code}") for code in range(CODES)]
     errors, counted = flag_errors(die, [int(flag) if flag in (0, 1) else flag for flag in read])
-    return {"codes_counted": counted, "flag_errors": errors}
+    try:
+        step = hysteresis.falling_step(found)
+    except hysteresis.StepError as error:
+        raise BenchError(str(error)) from None
+    return {"codes_counted": counted, "flag_errors": errors, **step}
 
 
 COMMANDS = {"settle": settle, "margin": margin, "flags": flags}

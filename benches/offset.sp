@@ -36,8 +36,11 @@ let half = v(vdd)[length(time)-1] / 2
 meas tran done_at when v(done)=$&half rise=1
 meas tran comp_at_start find v(comp) at=610u
 meas tran trip_at when v(comp)=$&half rise=1 td=610u
-meas tran input_at_trip find v(tap_in) at=trip_at
-meas tran vref_at_trip find v(vref) at=trip_at
+* the edge kicks tap_in and vref for about a microsecond, so both are read 2 us before it,
+* where the ramp has moved by 40 uV
+let read_at = trip_at - 2u
+meas tran input_at_trip find v(tap_in) at=$&read_at
+meas tran vref_at_trip find v(vref) at=$&read_at
 let last = length(time) - 1
 let trim_code = 0
 let weight = 1

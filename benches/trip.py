@@ -12,7 +12,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from measure import BenchError, figures, required  # noqa: E402
+from measure import BenchError, figures, intended_state, required  # noqa: E402
 
 
 def trim_code(found):
@@ -20,6 +20,13 @@ def trim_code(found):
     if code != int(code) or not 0 <= code <= 63:
         raise BenchError(f"trim code {code} is not a 6-bit code")
     return int(code)
+
+
+def check_sweep(swept):
+    """Every point of the temperature sweep must be the reference's intended state."""
+    for bound in ("min", "max"):
+        intended_state(required(swept, f"vref_{bound}_v"),
+                       ladder_top_v=required(swept, f"ladder_top_{bound}_v"))
 
 
 def expand(path, root):
@@ -76,6 +83,7 @@ def main():
         swept = simulate(folder, "sweep",
                          deck(header, netlist, root / "benches/trip_sweep.inc", root,
                               f".param trim_code={code}"))
+        check_sweep(swept)
         trip = required(swept, "trip8_c")
     except BenchError as error:
         print(f"trip: {error}", file=sys.stderr)

@@ -38,4 +38,13 @@ meas dc vref_at_trip find v(xdut.vref) at=trip8_c
 meas dc tap_at_trip find v(xdut.tap) at=trip8_c
 echo "trip8_c = $&trip8_c"
 echo "vref_at_trip_v = $&vref_at_trip"
+* the ladder top carries the ptat copy, so it shows the state at every point of the sweep
+let vref_min_v = minimum(v(xdut.vref))
+let vref_max_v = maximum(v(xdut.vref))
+let ladder_top_min_v = minimum(v(xdut.xcore.t0))
+let ladder_top_max_v = maximum(v(xdut.xcore.t0))
+echo "vref_min_v = $&vref_min_v"
+echo "vref_max_v = $&vref_max_v"
+echo "ladder_top_min_v = $&ladder_top_min_v"
+echo "ladder_top_max_v = $&ladder_top_max_v"
 .endc

@@ -111,9 +111,69 @@ def test_command_fails_on_a_missing_figure(tmp_path):
     assert result.stdout == ""
 
 
+FALLING_STEP = {"step_applies": 1.0, "step_flag_before": 1.0, "step_flag_after": 0.0, "step_hold_before": 1.0,
+                "step_hold_after": 0.0, "step_margin_before_mv": 7.1, "step_margin_after_mv": -1.6,
+                "step_decision_us": 3.2, "step_edge_ns": 40.0}
+
+
 def test_flags_refuses_a_missing_sample():
-    found = {"die_c": 27.0, **{f"flag_code{code}": float(flag) for code, flag in enumerate(typical_flags())}}
-    assert measure.flags(found) == {"codes_counted": 14, "flag_errors": 0}
+    found = {"die_c": 27.0, **{f"flag_code{code}": float(flag) for code, flag in enumerate(typical_flags())},
+             **FALLING_STEP}
+    assert measure.flags(found) == {"codes_counted": 14, "flag_errors": 0, "hysteresis_engaged": 1}
     found["flag_code9"] = -2.0
     with pytest.raises(measure.BenchError):
         measure.flags(found)
+
+
+def test_flags_refuses_a_run_without_the_falling_step():
+    found = {"die_c": 27.0, **{f"flag_code{code}": float(flag) for code, flag in enumerate(typical_flags())}}
+    with pytest.raises(measure.BenchError):
+        measure.flags(found)
+    found["step_applies"] = 1.0
+    with pytest.raises(measure.BenchError):
+        measure.flags(found)
+
+
+def test_flags_without_a_step_at_a_cold_die():
+    found = {"die_c": 0.0, "step_applies": 0.0, **{f"flag_code{code}": 0.0 for code in range(16)}}
+    assert measure.flags(found) == {"codes_counted": 16, "flag_errors": 0}
+
+
+def test_intended_state_passes_the_operating_point():
+    measure.intended_state(0.473, ptat_ua=0.34)
+    measure.intended_state(0.473, ladder_top_v=0.52)
+
+
+@pytest.mark.parametrize("vref, ptat", [(0.94, 0.34), (0.002, 0.34), (0.473, 4.8), (0.473, 0.0), (0.473, -0.34)])
+def test_intended_state_refuses_saturated_dead_and_swapped_sign(vref, ptat):
+    with pytest.raises(measure.BenchError):
+        measure.intended_state(vref, ptat_ua=ptat)
+
+
+def test_intended_state_refuses_ladder_top_at_the_rail():
+    with pytest.raises(measure.BenchError):
+        measure.intended_state(0.47, ladder_top_v=1.05)
+
+
+def test_intended_state_needs_exactly_one_current_figure():
+    with pytest.raises(measure.BenchError):
+        measure.intended_state(0.47)
+    with pytest.raises(measure.BenchError):
+        measure.intended_state(0.47, ptat_ua=0.34, ladder_top_v=0.5)
+
+
+def test_margin_refuses_a_loop_negative_at_dc():
+    found = {"vref_v": 0.47, "ptat_ua": 0.34, "dc_phase_deg": -179.9, "phase_at_crossover_deg": 20.0}
+    with pytest.raises(measure.BenchError):
+        measure.margin(found)
+
+
+def test_margin_refuses_the_saturated_state():
+    found = {"vref_v": 0.973, "ptat_ua": 3.1, "dc_phase_deg": 0.0, "phase_at_crossover_deg": 20.0}
+    with pytest.raises(measure.BenchError):
+        measure.margin(found)
+
+
+def test_margin_in_the_intended_state():
+    found = {"vref_v": 0.47, "ptat_ua": 0.34, "dc_phase_deg": 0.1, "phase_at_crossover_deg": 24.6}
+    assert measure.margin(found) == {"phase_margin_deg": pytest.approx(155.4)}

@@ -11,9 +11,10 @@ vdacmeter vdd vdddac 0
 iptat pbp 0 0.33u
 btemp kelvin 0 v=(temper+273.15)/300.15
 rtemp kelvin 0 1meg
-xpbp pbp pbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpbp pbp pbp vdd vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 iflat pbf 0 0.79u
-xpbf pbf pbf vdd vdd sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpbf1 pbf pbf vdd vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xpbf2 pbf pbf vdd vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * reference and tap behind their source impedances
 vrefsource vrefs 0 0.5
@@ -49,7 +50,8 @@ xloadn flagb comp 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0
 
 .control
 set num_threads=1
-option reltol=1e-4 method=gear
+* a 100 gohm shunt on every node lets the dc sweep through the hysteresis fold
+option reltol=1e-4 method=gear rshunt=1e11
 
 * ptat bias at the die temperature
 * vectors live in their own plot, so results are carried in variables
@@ -68,9 +70,10 @@ foreach code 0 31 32 63
     alter vsel$bit dc=$level
   end
   dc vtap 0.47 0.53 0.00005
-  meas dc tap when v(comp)=$half rise=1
-  let low = tap - 0.0002
-  let high = tap + 0.0002
+  meas dc edge when v(comp)=$half rise=1
+  * the fine sweep starts 1 mV low, because an operating point closer to the trip can fail
+  let low = edge - 0.001
+  let high = edge + 0.0002
   set low = $&low
   set high = $&high
   dc vtap $low $high 0.000001

@@ -9,9 +9,10 @@ vsupply vdd 0 {vdd}
 iptat pbp 0 0.33u
 btemp kelvin 0 v=(temper+273.15)/300.15
 rtemp kelvin 0 1meg
-xpbp pbp pbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpbp pbp pbp vdd vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 iflat pbf 0 0.79u
-xpbf pbf pbf vdd vdd sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpbf1 pbf pbf vdd vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xpbf2 pbf pbf vdd vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * reference and tap behind their source impedances
 vrefsource vrefs 0 0.5
@@ -96,7 +97,7 @@ set tfall = $&tfall
 let rise_us = ($trise - 20u)*1e6
 let fall_us = ($tfall - 20u)*1e6
 let decide_us = rise_us
-if fall_us > rise_us
+if fall_us gt rise_us
   let decide_us = fall_us
 end
 echo "rise_us = $&rise_us"
