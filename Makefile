@@ -31,10 +31,26 @@ tables:
 ladder:
 	python3 sizing/ladder.py --out analog/ladder.sp
 
-# python packages the tests import
+# drawn resistor array and tap tree, placed from the kit's PCells, never committed
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+GDS_DIR := build/gds
+DEVICES_GDS := build/layout/devices.gds
+
+.PHONY: layout
+layout: deps
+	mkdir -p $(GDS_DIR) $(dir $(DEVICES_GDS))
+	$(KLAYOUT_PYTHON) layout/kit.py devices $(DEVICES_GDS)
+	python3 layout/core.py $(DEVICES_GDS) $(GDS_DIR)
+
+.PHONY: layout-png
+layout-png: layout
+	for cell in ladder tap_tree; do \
+		$(KLAYOUT_PYTHON) layout/kit.py picture $(GDS_DIR)/$$cell.gds doc/layout_$$cell.png || exit 1; done
+
+# python packages the tests and the layout scripts import
 .PHONY: deps
 deps:
-	python3 -m pip install --quiet pytest numpy
+	python3 -m pip install --quiet pytest numpy gdstk
 
 # whole circuit at the typical corner: calibration, then the flag of every code
 FUNCTION_LOG := build/signoff/scitrip.sim.function/spec/function/tt/run.log
@@ -48,7 +64,7 @@ main: engine
 
 # unit tests of the project's own measurement code, then sign-off on every configuration
 .PHONY: test
-test: deps engine
+test: deps engine layout
 	python3 -m pytest -q tests
 	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
 		signoff run $$config || exit 1; done

@@ -15,25 +15,80 @@ xmr vref pbf vdd vdd sg13_lv_pmos w=4u l=16u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * error amplifier, b on the positive input
 xota nb na vgo pbf vdd vss ota
 
-* bipolar pair, 2 and 16 units, not diode connected
-xq1a pbp na vss vss npn13G2 Nx=1 selft=0  ; q1, unit 1 of 2; self-heating off, it is nil at 0.17 ua a unit
-xq1b pbp na vss vss npn13G2 Nx=1 selft=0  ; q1, unit 2 of 2
-xq2a c2 nbq vss vss npn13G2 Nx=1 selft=0  ; q2, unit 1 of 16
-xq2b c2 nbq vss vss npn13G2 Nx=1 selft=0  ; q2 unit
-xq2c c2 nbq vss vss npn13G2 Nx=1 selft=0  ; q2 unit
-xq2d c2 nbq vss vss npn13G2 Nx=1 selft=0  ; q2 unit
-xq2e c2 nbq vss vss npn13G2 Nx=1 selft=0  ; q2 unit
-xq2f c2 nbq vss vss npn13G2 Nx=1 selft=0  ; q2 unit
-xq2g c2 nbq vss vss npn13G2 Nx=1 selft=0  ; q2 unit
-xq2h c2 nbq vss vss npn13G2 Nx=1 selft=0  ; q2 unit
-xq2i c2 nbq vss vss npn13G2 Nx=1 selft=0  ; q2 unit
-xq2j c2 nbq vss vss npn13G2 Nx=1 selft=0  ; q2 unit
-xq2k c2 nbq vss vss npn13G2 Nx=1 selft=0  ; q2 unit
-xq2l c2 nbq vss vss npn13G2 Nx=1 selft=0  ; q2 unit
-xq2m c2 nbq vss vss npn13G2 Nx=1 selft=0  ; q2 unit
-xq2n c2 nbq vss vss npn13G2 Nx=1 selft=0  ; q2 unit
-xq2o c2 nbq vss vss npn13G2 Nx=1 selft=0  ; q2 unit
-xq2p c2 nbq vss vss npn13G2 Nx=1 selft=0  ; q2, unit 16 of 16
+* bipolar pair, 8 and 64 units, not diode connected
+* the kit draws every instance's area with 10% sigma, so the pair's ratio error falls as one over the root of the unit count
+xq1_1 pbp na vss vss npn13G2 Nx=1 selft=0  ; q1, 8 units; self-heating off, it is nil at 40 na a unit
+xq1_2 pbp na vss vss npn13G2 Nx=1 selft=0
+xq1_3 pbp na vss vss npn13G2 Nx=1 selft=0
+xq1_4 pbp na vss vss npn13G2 Nx=1 selft=0
+xq1_5 pbp na vss vss npn13G2 Nx=1 selft=0
+xq1_6 pbp na vss vss npn13G2 Nx=1 selft=0
+xq1_7 pbp na vss vss npn13G2 Nx=1 selft=0
+xq1_8 pbp na vss vss npn13G2 Nx=1 selft=0
+xq2_1 c2 nbq vss vss npn13G2 Nx=1 selft=0  ; q2, 64 units, eight times q1
+xq2_2 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_3 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_4 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_5 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_6 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_7 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_8 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_9 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_10 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_11 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_12 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_13 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_14 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_15 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_16 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_17 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_18 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_19 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_20 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_21 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_22 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_23 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_24 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_25 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_26 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_27 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_28 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_29 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_30 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_31 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_32 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_33 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_34 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_35 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_36 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_37 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_38 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_39 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_40 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_41 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_42 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_43 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_44 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_45 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_46 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_47 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_48 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_49 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_50 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_51 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_52 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_53 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_54 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_55 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_56 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_57 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_58 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_59 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_60 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_61 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_62 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_63 c2 nbq vss vss npn13G2 Nx=1 selft=0
+xq2_64 c2 nbq vss vss npn13G2 Nx=1 selft=0
 
 * collector diodes; q1 collector is pbp, the ptat gate
 xmc1 pbp pbp vdd vdd sg13_lv_pmos w=4u l=16u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; ptat unit, vsg about 0.5 v leaves vbc under 0.3 v at 1.08 v

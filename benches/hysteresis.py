@@ -1,13 +1,14 @@
 """Figures of the function bench's falling code step.
 
-The code steps from 2 to 3, whose thresholds lie 6 C apart. With the die between them the tap
-moves from above vref to below it, so the flag falls unless the tap stays within the hysteresis.
-The comparator's hold node shows the hysteresis current steered to o1p while the flag is high,
-and back to o1m once it has fallen. At other die temperatures the step crosses nothing, and the
-bench says so.
+The code steps from 1 to 4, whose thresholds lie 18 C apart. With the die more than 5 C from both,
+the tap moves from well above vref to well below it and the flag must fall. While the flag is high
+the comparator's hold node steers the hysteresis current to o1p, and it must be released once the
+flag has fallen. At other die temperatures the step is not read, and the bench says so.
 """
 
-FIRST_CODE = 2
+FIRST_CODE = 1
+LAST_CODE = 4
+GUARD_C = 5.0
 LEVELS = ("step_flag_before", "step_flag_after", "step_hold_before", "step_hold_after")
 
 
@@ -32,11 +33,15 @@ def level(found, name):
     return int(value)
 
 
+def step_applies(die_c):
+    return threshold_c(FIRST_CODE) + GUARD_C < die_c < threshold_c(LAST_CODE) - GUARD_C
+
+
 def falling_step(found):
-    """1 when the hysteresis is on while the flag is high and follows the flag after the step."""
+    """1 when the hold was on with the flag high and both fell with the step, else 0."""
     die = number(found, "die_c")
     applies = level(found, "step_applies")
-    if applies != (threshold_c(FIRST_CODE) < die < threshold_c(FIRST_CODE + 1)):
+    if applies != step_applies(die):
         raise StepError(f"step_applies is {applies} with the die at {die} C")
     if not applies:
         return {}
@@ -49,6 +54,7 @@ def falling_step(found):
         raise StepError("the flag was low before the step, so nothing falls")
     decision_us = number(found, "step_decision_us")
     edge_ns = number(found, "step_edge_ns")
-    if decision_us <= 0 or edge_ns <= 0:
-        raise StepError(f"comp edge at {decision_us} us after the step, {edge_ns} ns long")
-    return {"hysteresis_engaged": int(hold_before == 1 and hold_after == flag_after)}
+    if flag_after == 0 and (decision_us <= 0 or edge_ns <= 0):
+        raise StepError(f"the flag fell, but comp fell {decision_us} us after the step in {edge_ns} ns")
+    engaged = hold_before == 1 and flag_after == 0 and hold_after == 0
+    return {"hysteresis_engaged": int(engaged)}

@@ -99,6 +99,55 @@ def intended_state(vref_v, ptat_ua=None, ladder_top_v=None):
         inside("ladder top", ladder_top_v, LADDER_TOP_RANGE_V, "V")
 
 
+def crossings(xs, ys, level):
+    """Where ys crosses level, in the order of xs: (x, True for upward) for each crossing."""
+    if len(xs) != len(ys) or len(xs) < 2:
+        raise BenchError(f"{len(xs)} sweep values against {len(ys)} readings")
+    pairs = sorted(zip(xs, ys))
+    found = []
+    for (x0, y0), (x1, y1) in zip(pairs, pairs[1:]):
+        if (y0 < level) == (y1 < level):
+            continue
+        if x1 == x0:
+            raise BenchError(f"two readings at {x0} lie on either side of {level}")
+        found.append((x0 + (level - y0) * (x1 - x0) / (y1 - y0), y1 > y0))
+    return found
+
+
+def rising_trip(temps_c, comp_v, level_v):
+    """The one temperature where the comparator output rises through level_v."""
+    found = crossings(temps_c, comp_v, level_v)
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} comparator transitions in {min(temps_c):g} C to {max(temps_c):g} C, one expected")
+    trip, upward = found[0]
+    if not upward:
+        raise BenchError(f"the comparator output falls as the die warms, at {trip:.2f} C")
+    return trip
+
+
+def interpolate(xs, ys, x):
+    pairs = sorted(zip(xs, ys))
+    for (x0, y0), (x1, y1) in zip(pairs, pairs[1:]):
+        if x0 <= x <= x1:
+            return y0 if x1 == x0 else y0 + (x - x0) * (y1 - y0) / (x1 - x0)
+    raise BenchError(f"{x} is outside the sweep")
+
+
+def largest_difference_mv(first, second):
+    """Largest |first - second| in mV over the sweep values that both runs hold, matched to 1e-6."""
+    keys = {round(value, 6): reading for value, reading in first.items()}
+    shared = [(keys[round(value, 6)], reading) for value, reading in second.items() if round(value, 6) in keys]
+    if len(shared) < 2:
+        raise BenchError(f"the two sweeps share {len(shared)} points, at least 2 expected")
+    return max(abs(a - b) for a, b in shared) * 1e3
+
+
+def span_mv(values):
+    if not values:
+        raise BenchError("no readings to take a span of")
+    return (max(values) - min(values)) * 1e3
+
+
 def settle(found):
     return {"settle_us": slower(required(found, "supply_start_us"), required(found, "en_start_us"))}
 
@@ -122,7 +171,7 @@ def flags(found):
     return {"codes_counted": counted, "flag_errors": errors, **step}
 
 
-COMMANDS = {"settle": settle, "margin": margin, "flags": flags}
+COMMANDS = {"settle": settle, "flags": flags}
 
 
 def main(argv):

@@ -1,18 +1,25 @@
 #!/usr/bin/env python3
 """Code-8 trip after calibration: calibrate at the corner, then sweep the temperature with the trim held.
 
-Run by signoff as a command bench. It writes two decks in $SIGNOFF_DIR around
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST, runs ngspice on each and prints the
-figures as "name = number".
+Run by signoff as a command bench. The calibration transient writes its final state, and the
+sweeps start from it at the corner's temperature, one upwards and one downwards, so that
+30 C to 90 C is covered. Every point must be the reference's intended state.
 """
+import math
 import os
 import pathlib
-import subprocess
+import shutil
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from measure import BenchError, figures, intended_state, required  # noqa: E402
+from measure import BenchError, figures, intended_state, interpolate, required, rising_trip  # noqa: E402
+from state import deck, expand, points, read_state, read_table, simulate  # noqa: E402, F401
+
+LOW_C = 30.0
+HIGH_C = 90.0
+STEP_C = 0.25
+COLUMNS = ("v(xdut.comp)", "v(xdut.vref)", "v(xdut.tap)", "v(xdut.xcore.t0)", "v(vdd)")
 
 
 def trim_code(found):
@@ -22,49 +29,41 @@ def trim_code(found):
     return int(code)
 
 
-def check_sweep(swept):
-    """Every point of the temperature sweep must be the reference's intended state."""
-    for bound in ("min", "max"):
-        intended_state(required(swept, f"vref_{bound}_v"),
-                       ladder_top_v=required(swept, f"ladder_top_{bound}_v"))
+def sweeps(start_c, low_c=LOW_C, high_c=HIGH_C, step_c=STEP_C):
+    """(name, stop, signed step) of each sweep from start_c, ending on a whole step past the range."""
+    runs = []
+    if start_c < high_c:
+        runs.append(("sweep_up", start_c + math.ceil((high_c - start_c) / step_c - 1e-9) * step_c, step_c))
+    if start_c > low_c:
+        runs.append(("sweep_down", start_c - math.ceil((start_c - low_c) / step_c - 1e-9) * step_c, -step_c))
+    return runs
 
 
-def expand(path, root):
-    """A bench file with $ROOT and its own $ROOT includes written out, as signoff does for decks."""
-    lines = []
-    for line in pathlib.Path(path).read_text().replace("$ROOT", str(root)).splitlines():
-        if line.startswith(".include ") and line.split()[1].startswith(str(root)):
-            lines.append(expand(line.split()[1], root))
-        else:
-            lines.append(line)
-    return "\n".join(lines)
+def check_sweep(table, vdd):
+    """Every point of a temperature sweep must be the reference's intended state, at the corner's supply."""
+    for temp, vref, top, supply in zip(table["sweep"], table["v(xdut.vref)"], table["v(xdut.xcore.t0)"],
+                                       table["v(vdd)"]):
+        if abs(supply - vdd) > 1e-3:
+            raise BenchError(f"vdd reads {supply:.4f} V at {temp:g} C, {vdd:g} V expected")
+        try:
+            intended_state(vref, ladder_top_v=top)
+        except BenchError as error:
+            raise BenchError(f"at {temp:g} C: {error}") from None
 
 
-def deck(header, netlist, body, root, params=""):
-    return "\n".join([
-        "scitrip code-8 trip",
-        f".include {header}",
-        f".include {netlist}",
-        params,
-        expand(body, root),
-        ".end",
-        "",
+def sweep(folder, header, netlist, root, code, start_c, stop_c, step_c, name):
+    params = "\n".join([
+        f".param trim_code={code}",
+        f".csparam sweep_start={start_c:g}",
+        f".csparam sweep_stop={stop_c:g}",
+        f".csparam sweep_step={step_c:g}",
+        read_state(folder),
     ])
-
-
-def simulate(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {name} (exit {result.returncode})")
-    for line in log.splitlines():
-        if "Error" in line or "aborted" in line:
-            raise BenchError(f"{name}: {line.strip()}")
-    return figures(log)
+    simulate(folder, name, deck(header, netlist, root / "benches/trip_sweep.inc", root, params,
+                                "scitrip code-8 trip sweep"))
+    written = folder / f"{name}.txt"
+    shutil.move(folder / "sweep.txt", written)
+    return read_table(written, COLUMNS, points(start_c, stop_c, abs(step_c)))
 
 
 def main():
@@ -73,24 +72,35 @@ def main():
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
+        start_c = float(os.environ["SIGNOFF_TEMP"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
         print(f"trip: {missing} is not set", file=sys.stderr)
         return 2
     try:
-        calibrated = simulate(folder, "calibrate",
-                              deck(header, netlist, root / "benches/trip_calibrate.inc", root))
+        calibrated = figures(simulate(folder, "calibrate", deck(
+            header, netlist, root / "benches/trip_calibrate.inc", root, title="scitrip code-8 calibration"),
+            newton_only=False))
         code = trim_code(calibrated)
-        swept = simulate(folder, "sweep",
-                         deck(header, netlist, root / "benches/trip_sweep.inc", root,
-                              f".param trim_code={code}"))
-        check_sweep(swept)
-        trip = required(swept, "trip8_c")
-    except BenchError as error:
+        temps, comps, vrefs = [], [], []
+        for name, stop_c, step_c in sweeps(start_c):
+            if (folder / "sweep.txt").exists():
+                (folder / "sweep.txt").unlink()
+            table = sweep(folder, header, netlist, root, code, start_c, stop_c, step_c, name)
+            check_sweep(table, vdd)
+            temps += table["sweep"]
+            comps += table["v(xdut.comp)"]
+            vrefs += table["v(xdut.vref)"]
+        trip = rising_trip(temps, comps, vdd / 2)
+        vref_at_trip = interpolate(temps, vrefs, trip)
+    except (BenchError, OSError) as error:
         print(f"trip: {error}", file=sys.stderr)
         return 1
     print(f"trim_code = {code}")
     print(f"trip8_c = {trip:.3f}")
-    print(f"vref_at_trip_v = {required(swept, 'vref_at_trip_v'):.5f}")
+    print(f"vref_at_trip_v = {vref_at_trip:.5f}")
+    print(f"sweep_low_c = {min(temps):g}")
+    print(f"sweep_high_c = {max(temps):g}")
     return 0
 
 

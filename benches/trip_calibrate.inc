@@ -29,4 +29,6 @@ end
 let done_ms = done_at * 1e3
 echo "done_ms = $&done_ms"
 echo "trim_code = $&trim_code"
+* final state, the starting point of the temperature sweep
+wrnodev state.ic
 .endc

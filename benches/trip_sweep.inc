@@ -1,4 +1,4 @@
-* trip bench, second run: the trim code held, temperature swept upwards
+* trip bench, second run: the trim code held, temperature swept from the calibration's own
 * the engine is replaced by its held outputs, which the interface buffers as in use;
 * done is held low, which leaves the rising trip where it is and keeps the hysteresis loop
 * out of the dc solution, so the comparator output is read in place of flag
@@ -31,20 +31,13 @@ cdone done 0 50f
 set num_threads=1
 * a 100 gohm shunt on every node lets the dc solution through the comparator's transition
 option method=gear reltol=1e-4 rshunt=1e11
-dc temp 30 90 0.25
-let half = v(vdd)[0] / 2
-meas dc trip8_c when v(xdut.comp)=$&half rise=1
-meas dc vref_at_trip find v(xdut.vref) at=trip8_c
-meas dc tap_at_trip find v(xdut.tap) at=trip8_c
-echo "trip8_c = $&trip8_c"
-echo "vref_at_trip_v = $&vref_at_trip"
+* newton only, from the calibration's final state: optran's first argument keeps the newton
+* iteration, its zero step deselects the transient op, so a point that does not converge fails
+option gminsteps=0 srcsteps=0
+optran 1 0 0 0 1u 0
+dc temp $&sweep_start $&sweep_stop $&sweep_step
 * the ladder top carries the ptat copy, so it shows the state at every point of the sweep
-let vref_min_v = minimum(v(xdut.vref))
-let vref_max_v = maximum(v(xdut.vref))
-let ladder_top_min_v = minimum(v(xdut.xcore.t0))
-let ladder_top_max_v = maximum(v(xdut.xcore.t0))
-echo "vref_min_v = $&vref_min_v"
-echo "vref_max_v = $&vref_max_v"
-echo "ladder_top_min_v = $&ladder_top_min_v"
-echo "ladder_top_max_v = $&ladder_top_max_v"
+set wr_singlescale
+set wr_vecnames
+wrdata sweep.txt v(xdut.comp) v(xdut.vref) v(xdut.tap) v(xdut.xcore.t0) v(vdd)
 .endc

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Draw the core's resistor array (ladder) and tap tree from the kit's device cells.
-
-The device cells come from `kit.py devices` (the kit's PCells); this script places and wires
-them and writes one GDS per cell.
-"""
+"""Resistor array (ladder) and tap tree of the core, placed and wired from the kit's device cells."""
 import argparse
 import math
 import pathlib
@@ -12,7 +8,7 @@ import sys
 try:
     import gdstk
 except ImportError:
-    sys.exit("layout: gdstk is missing; install it with `python3 -m pip install gdstk`")
+    sys.exit("layout: gdstk is missing, run make deps")
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "sizing"))
@@ -159,6 +155,14 @@ def chain(units):
     return [unit for run in order for unit in run]
 
 
+def check_sequence(sequence):
+    """Every node but vss must sit on neighbouring units, as the straps join only neighbours."""
+    for net in sorted({node for unit in sequence for node in unit} - {"vss"}):
+        places = [index for index, unit in enumerate(sequence) if net in unit]
+        if places[-1] - places[0] + 1 != len(places):
+            raise LayoutError(f"ladder: the units on {net} are not side by side")
+
+
 def orient(sequence, columns):
     """(bottom, top) node of each unit, so that units sharing a node hold it on the same side."""
     sides = []
@@ -191,6 +195,7 @@ def draw_ladder(devices):
     half = (hx1 - hx0) / 2
 
     sequence = chain(ladder_units())
+    check_sequence(sequence)
     columns = math.ceil(len(sequence) / ROWS)
     sides = orient(sequence, columns)
 
@@ -238,7 +243,7 @@ def draw_ladder(devices):
                 box(cell, METAL1, x_of(column) + hx0, y - 0.15, x_of(last) + hx1, y + 0.15)
                 column = last + 1
 
-    # row ends: facing heads in Metal1, other shared nodes in Metal3 over the units
+    # row ends, facing heads in Metal1 and other shared nodes in Metal3 over the units
     for index in range(columns, len(sides), columns):
         (row, column), (next_row, _) = slots[index - 1], slots[index]
         x = x_of(column) + head_x
@@ -255,7 +260,7 @@ def draw_ladder(devices):
                 cut(cell, VIA2, x, y)
             box(cell, METAL3, x - 0.2, start - 0.2, x + 0.2, end + 0.2)
 
-    # vss: Metal2 rails between the rows and at both sides, over substrate ties
+    # vss rails between the rows and at both sides, over substrate ties
     left = x_of(0) - 2.5
     right = x_of(columns + 1) + 2.5 + (hx1 - hx0)
     gaps = [y_of(row) + (head_y["bottom"] + head_y["top"] - ROW_PITCH) / 2 for row in range(ROWS + 1)]

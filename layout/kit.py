@@ -1,22 +1,20 @@
-"""KLayout side of the layout flow: the kit's device cells, and a picture of a drawn cell.
-
-Runs under the PDK's KLayout Python ($PYTHON_EXE), outside the KLayout program.
-
-    kit.py devices OUT.gds
-    kit.py picture IN.gds OUT.png
-"""
+"""Device cells from the kit's PCells, and pictures of drawn cells, under the kit's KLayout Python."""
+import argparse
 import os
+import pathlib
 import sys
 
 TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
 PYCELLS = os.path.join(TECH, "python")
 sys.path[:0] = [PYCELLS, os.path.join(PYCELLS, "pycell4klayout-api", "source", "python")]
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "sizing"))
 
 import klayout.db as db  # noqa: E402
+import ladder as sizing  # noqa: E402
 
-# cell name, PCell, parameters; sizes as in analog/ladder.sp and analog/tap_tree.sp
+# switch and inverter sizes as in analog/tap_tree.sp
 DEVICES = [
-    ("rppd_unit", "rppd", {"w": "0.5u", "l": "40u"}),
+    ("rppd_unit", "rppd", {"w": sizing.UNIT_W, "l": sizing.UNIT_L}),
     ("nmos_switch", "nmos", {"w": "0.15u", "l": "0.13u", "ng": "1"}),
     ("pmos_switch", "pmos", {"w": "0.15u", "l": "0.13u", "ng": "1"}),
     ("pmos_inverter", "pmos", {"w": "0.3u", "l": "0.13u", "ng": "1"}),
@@ -48,13 +46,31 @@ def picture(gds, png, pixels=900):
     view.load_layout(gds)
     view.load_layer_props(os.path.join(TECH, "tech", "sg13g2.lyp"))
     view.max_hier()
+    view.set_config("text-visible", "false")
     view.zoom_fit()
-    view.save_image(png, pixels, pixels)
+
+    # longer side at the given size, with a margin for the scale bar
+    extent = view.active_cellview().cell.dbbox()
+    scale = pixels / max(extent.width(), extent.height())
+    view.save_image(png, round(extent.width() * scale) + 40, round(extent.height() * scale) + 60)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser("devices", help="write the device cells into one GDS")
+    command.add_argument("out")
+    command = commands.add_parser("picture", help="write a PNG of a GDS's top cell")
+    command.add_argument("gds")
+    command.add_argument("png")
+    args = parser.parse_args(argv)
+
+    if args.command == "devices":
+        devices(args.out)
+    else:
+        picture(args.gds, args.png)
+    return 0
 
 
 if __name__ == "__main__":
-    commands = {"devices": (devices, 1), "picture": (picture, 2)}
-    if len(sys.argv) < 2 or sys.argv[1] not in commands or len(sys.argv) != commands[sys.argv[1]][1] + 2:
-        sys.exit(__doc__)
-    function, _ = commands[sys.argv[1]]
-    function(*sys.argv[2:])
+    sys.exit(main())

@@ -10,7 +10,7 @@ import hysteresis  # noqa: E402
 
 
 def clean_fall():
-    # code 2 to 3 at 27 c: tap from 7 mV above vref to 1.6 mV below, flag and hold fall together
+    # code 1 to 4 at 27 c: tap from 15 mV above vref to 10 mV below, flag and hold fall together
     return {
         "die_c": 27.0,
         "step_applies": 1.0,
@@ -18,32 +18,41 @@ def clean_fall():
         "step_flag_after": 0.0,
         "step_hold_before": 1.0,
         "step_hold_after": 0.0,
-        "step_margin_before_mv": 7.1,
-        "step_margin_after_mv": -1.6,
-        "step_decision_us": 3.2,
+        "step_margin_before_mv": 15.2,
+        "step_margin_after_mv": -10.1,
+        "step_decision_us": 1.8,
         "step_edge_ns": 40.0,
     }
 
 
-@pytest.mark.parametrize("die", [0.0, 110.0, 22.0, 28.0])
-def test_step_outside_the_two_thresholds_adds_nothing(die):
+def held_high():
+    found = clean_fall()
+    found.update(step_flag_after=1.0, step_hold_after=1.0, step_decision_us=-1.0, step_edge_ns=-1.0)
+    return found
+
+
+@pytest.mark.parametrize("die", [0.0, 110.0, 21.0, 29.0, 58.0])
+def test_step_outside_the_guarded_window_adds_nothing(die):
     assert hysteresis.falling_step({"die_c": die, "step_applies": 0.0}) == {}
 
 
-@pytest.mark.parametrize("die, applies", [(27.0, 0.0), (0.0, 1.0), (110.0, 1.0)])
+@pytest.mark.parametrize("die, applies", [(27.0, 0.0), (21.5, 0.0), (0.0, 1.0), (29.0, 1.0), (110.0, 1.0)])
 def test_step_applies_against_the_die_fails(die, applies):
     with pytest.raises(hysteresis.StepError):
         hysteresis.falling_step({"die_c": die, "step_applies": applies})
+
+
+def test_window_is_five_degrees_inside_codes_1_and_4():
+    assert hysteresis.step_applies(21.5) and hysteresis.step_applies(28.5)
+    assert not hysteresis.step_applies(20.9) and not hysteresis.step_applies(29.1)
 
 
 def test_clean_fall_is_engaged():
     assert hysteresis.falling_step(clean_fall()) == {"hysteresis_engaged": 1}
 
 
-def test_flag_held_within_the_band_is_engaged():
-    found = clean_fall()
-    found.update(step_flag_after=1.0, step_hold_after=1.0, step_margin_after_mv=-0.4)
-    assert hysteresis.falling_step(found) == {"hysteresis_engaged": 1}
+def test_flag_that_stays_high_is_not_engaged():
+    assert hysteresis.falling_step(held_high()) == {"hysteresis_engaged": 0}
 
 
 def test_hold_that_never_switched_is_not_engaged():
@@ -58,7 +67,7 @@ def test_hold_left_on_after_the_fall_is_not_engaged():
     assert hysteresis.falling_step(found) == {"hysteresis_engaged": 0}
 
 
-@pytest.mark.parametrize("before, after", [(-1.6, 7.1), (7.1, 0.5), (-0.2, -1.6), (0.0, -1.6)])
+@pytest.mark.parametrize("before, after", [(-10.1, 15.2), (15.2, 0.5), (-0.2, -10.1), (0.0, -10.1), (15.2, 0.0)])
 def test_step_that_does_not_cross_vref_fails(before, after):
     found = clean_fall()
     found.update(step_margin_before_mv=before, step_margin_after_mv=after)
@@ -90,8 +99,9 @@ def test_garbled_level_fails(name):
 
 
 @pytest.mark.parametrize("name", ["step_decision_us", "step_edge_ns"])
-def test_edge_before_the_step_fails(name):
+def test_fall_without_a_timed_edge_fails(name):
     found = clean_fall()
-    found[name] = -3.2
+    found[name] = -1.0
     with pytest.raises(hysteresis.StepError):
         hysteresis.falling_step(found)
+

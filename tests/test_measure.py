@@ -112,8 +112,8 @@ def test_command_fails_on_a_missing_figure(tmp_path):
 
 
 FALLING_STEP = {"step_applies": 1.0, "step_flag_before": 1.0, "step_flag_after": 0.0, "step_hold_before": 1.0,
-                "step_hold_after": 0.0, "step_margin_before_mv": 7.1, "step_margin_after_mv": -1.6,
-                "step_decision_us": 3.2, "step_edge_ns": 40.0}
+                "step_hold_after": 0.0, "step_margin_before_mv": 15.2, "step_margin_after_mv": -10.1,
+                "step_decision_us": 1.8, "step_edge_ns": 40.0}
 
 
 def test_flags_refuses_a_missing_sample():
@@ -177,3 +177,61 @@ def test_margin_refuses_the_saturated_state():
 def test_margin_in_the_intended_state():
     found = {"vref_v": 0.47, "ptat_ua": 0.34, "dc_phase_deg": 0.1, "phase_at_crossover_deg": 24.6}
     assert measure.margin(found) == {"phase_margin_deg": pytest.approx(155.4)}
+
+
+def test_crossings_known_answer_up_and_down():
+    temps = [50.0, 51.0, 52.0, 53.0]
+    assert measure.crossings(temps, [0.0, 0.2, 1.0, 1.2], 0.6) == [(51.5, True)]
+    assert measure.crossings(temps, [1.2, 1.0, 0.2, 0.0], 0.6) == [(51.5, False)]
+
+
+def test_crossings_sort_a_downward_sweep():
+    # a sweep run from hot to cold gives the same crossing as one run upwards
+    assert measure.crossings([53.0, 52.0, 51.0, 50.0], [1.2, 1.0, 0.2, 0.0], 0.6) == [(51.5, True)]
+
+
+def test_rising_trip_known_answer():
+    temps = [56.0, 57.0, 58.0, 59.0]
+    assert measure.rising_trip(temps, [0.0, 0.1, 1.1, 1.2], 0.6) == pytest.approx(57.5)
+
+
+@pytest.mark.parametrize("comps", [[0.0, 0.0, 0.0, 0.0], [1.2, 1.1, 0.1, 0.0], [0.0, 1.2, 0.0, 1.2]])
+def test_rising_trip_refuses_no_fall_or_several_transitions(comps):
+    with pytest.raises(measure.BenchError):
+        measure.rising_trip([56.0, 57.0, 58.0, 59.0], comps, 0.6)
+
+
+def test_crossings_refuse_mismatched_input():
+    with pytest.raises(measure.BenchError):
+        measure.crossings([1.0, 2.0], [0.0], 0.5)
+    with pytest.raises(measure.BenchError):
+        measure.crossings([1.0], [0.0], 0.5)
+
+
+def test_interpolate_known_answer_and_range():
+    assert measure.interpolate([30.0, 40.0], [0.46, 0.48], 35.0) == pytest.approx(0.47)
+    with pytest.raises(measure.BenchError):
+        measure.interpolate([30.0, 40.0], [0.46, 0.48], 41.0)
+
+
+def test_largest_difference_in_both_orders():
+    up = {1.08: 0.4700, 1.09: 0.4702, 1.10: 0.4701}
+    down = {1.10: 0.4701, 1.09: 0.4705, 1.08: 0.4699, 1.0: 0.46}
+    assert measure.largest_difference_mv(up, down) == pytest.approx(0.3)
+    assert measure.largest_difference_mv(down, up) == pytest.approx(0.3)
+
+
+def test_largest_difference_matches_supplies_written_apart():
+    assert measure.largest_difference_mv({1.1: 0.47, 1.2: 0.47}, {1.1000000001: 0.4712, 1.2: 0.47}) == \
+        pytest.approx(1.2)
+
+
+def test_largest_difference_needs_shared_points():
+    with pytest.raises(measure.BenchError):
+        measure.largest_difference_mv({1.08: 0.47}, {1.2: 0.47})
+
+
+def test_span_known_answer_and_empty():
+    assert measure.span_mv([0.4710, 0.4705, 0.4712]) == pytest.approx(0.7)
+    with pytest.raises(measure.BenchError):
+        measure.span_mv([])

@@ -90,12 +90,14 @@ alter vsel4 dc=0
 alter vsel5 dc=1
 alter vdonesel dc=1
 
-* rising trip, swept up from below the band where the operating point is unique
+* rising trip, swept up from below the band where the operating point is unique.
+* both sweeps with done high take 10 uV steps, because with 1 uV steps the solver followed the
+* unstable mid-rail solution of the hysteresis loop past the trip at ff, 110 C and 1.08 V
 let start = $tap32 - 0.003
-let stop = $tap32 + 0.0002
+let stop = $tap32 + 0.001
 set start = $&start
 set stop = $&stop
-dc vtap $start $stop 0.000001
+dc vtap $start $stop 0.00001
 meas dc tap when v(comp)=$half rise=1
 set taphigh = $&tap
 
@@ -104,7 +106,7 @@ let start = $tap32 + 0.02
 let stop = $tap32 - 0.003
 set start = $&start
 set stop = $&stop
-dc vtap $start $stop -0.000001
+dc vtap $start $stop -0.00001
 meas dc tap when v(comp)=$half fall=1
 set taplow = $&tap
 

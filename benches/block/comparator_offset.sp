@@ -124,7 +124,9 @@ foreach source 800e3 1
     echo "dc trip at code $code, source $source ohm: $&trip_mv mV, input current $&input_na nA"
   end
 end
-alter rtap 800e3
+* the transient runs at 1.5 Mohm, about the impedance of an upper tap through the tree, where the
+* kick from the pair's gate charge is largest
+alter rtap 1.5e6
 
 * calibration by the engine, then the input swept up and down
 alter vdcsel dc=0
@@ -173,6 +175,9 @@ let down_end = down_at + 5u
 meas tran tap_low min v(tap) from=$&up_before to=$&up_end
 meas tran tap_high max v(tap) from=$&down_before to=$&down_end
 meas tran level_after find v(comp) at=1405u
+let comp_between = (v(comp) gt 0.1*vdd_end) * (v(comp) lt 0.9*vdd_end)
+meas tran comp_between_s integ comp_between from=610u to=1410u
+let comp_midrail_us = comp_between_s*1e6
 let rising_mv = (tap_up - vref_up)*1e3
 let falling_mv = (tap_down - vref_down)*1e3
 let kick_up_mv = (tap_low - tap_up)*1e3
@@ -184,5 +189,6 @@ echo "kick_up_mv = $&kick_up_mv"
 echo "kick_down_mv = $&kick_down_mv"
 echo "comp_before_v = $&level_before"
 echo "comp_after_v = $&level_after"
+echo "comp_midrail_us = $&comp_midrail_us"
 .endc
 .end

@@ -1,0 +1,13 @@
+scitrip core, 400 us supply ramp with en tied to vdd
+
+.param tramp=400u ten=1p
+.include $ROOT/benches/ramp.inc
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4 itl4=500
+save vdd vref ready
+tran 1u 600u 0 20n
+wrdata ramp.dat v(vdd) v(vref) v(ready)
+.endc
+.end

@@ -1,0 +1,82 @@
+#!/usr/bin/env python3
+"""One operating point of the core at every supply: vref swept up and down in vdd.
+
+Run by signoff as a command bench with the core in $SIGNOFF_NETLIST. A start-up at 1.08 V
+leads a sweep up to 1.32 V, and a start-up at 1.32 V a sweep down to 1.0 V. Every point must
+be the reference's intended state, and vref must not depend on the direction.
+"""
+import os
+import pathlib
+import shutil
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+from measure import BenchError, intended_state, largest_difference_mv, span_mv  # noqa: E402
+from state import deck, points, read_state, read_table, simulate  # noqa: E402
+
+STEP_V = 0.01
+# (name, start-up supply, end of the sweep)
+SWEEPS = (("up", 1.08, 1.32), ("down", 1.32, 1.0))
+COLUMNS = ("v(vref)", "ptat_ua", "ab_mv", "v(vdd)")
+
+
+def check_sweep(table):
+    for supply, vref, ptat, vdd in zip(table["sweep"], table["v(vref)"], table["ptat_ua"], table["v(vdd)"]):
+        if abs(vdd - supply) > 1e-6:
+            raise BenchError(f"vdd reads {vdd:.4f} V where {supply:.4f} V was set")
+        try:
+            intended_state(vref, ptat_ua=ptat)
+        except BenchError as error:
+            raise BenchError(f"at {supply:.3f} V: {error}") from None
+
+
+def run(folder, header, netlist, root, name, start_v, stop_v):
+    step_v = STEP_V if stop_v > start_v else -STEP_V
+    started = f".param supply={start_v:g}"
+    simulate(folder, f"startup_{name}", deck(header, netlist, root / "benches/loop_startup.inc", root, started,
+                                              f"scitrip core start-up at {start_v:g} V"), newton_only=False)
+    params = "\n".join([
+        started,
+        f".csparam sweep_start={start_v:g}",
+        f".csparam sweep_stop={stop_v:g}",
+        f".csparam sweep_step={step_v:g}",
+        read_state(folder),
+    ])
+    written = folder / f"sweep_{name}.txt"
+    simulate(folder, f"sweep_{name}", deck(header, netlist, root / "benches/supply_sweep.inc", root, params,
+                                            f"scitrip core supply sweep {name}"))
+    shutil.move(folder / "sweep.txt", written)
+    (folder / "state.ic").rename(folder / f"state_{name}.ic")
+    table = read_table(written, COLUMNS, points(start_v, stop_v, STEP_V))
+    check_sweep(table)
+    return table
+
+
+def main():
+    root = pathlib.Path.cwd()
+    try:
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print(f"supply: {missing} is not set", file=sys.stderr)
+        return 2
+    try:
+        tables = {name: run(folder, header, netlist, root, name, start_v, stop_v)
+                  for name, start_v, stop_v in SWEEPS}
+        readings = {name: dict(zip(table["sweep"], table["v(vref)"])) for name, table in tables.items()}
+        hysteresis = largest_difference_mv(readings["up"], readings["down"])
+        span = span_mv(tables["down"]["v(vref)"])
+        largest_ab = max(abs(value) for table in tables.values() for value in table["ab_mv"])
+    except (BenchError, OSError) as error:
+        print(f"supply: {error}", file=sys.stderr)
+        return 1
+    print(f"supply_hysteresis_mv = {hysteresis:.4f}")
+    print(f"vref_supply_span_mv = {span:.3f}")
+    print(f"ab_largest_mv = {largest_ab:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
