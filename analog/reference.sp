@@ -97,12 +97,12 @@ xmc2 c2 c2 vdd vdd sg13_lv_pmos w=4u l=16u ad=1.36p as=1.36p pd=8.68u ps=8.68u  
 * folds back into a and below r0
 * cascoded, so the pmos copy sees the collector diode's drain voltage and the nmos output its diode's
 xmf1 n1c pbp vdd vdd sg13_lv_pmos w=4u l=16u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; copies ic1
-xmn1c n1c n1c n1 vss sg13_lv_nmos w=1u l=16u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; cascode diode
+xmn1c n1c n1c n1 vss sg13_lv_nmos w=4u l=16u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; cascode diode, four times wide so its lower vgs leaves the output cascode saturated
 xmn1 n1 n1 vss vss sg13_lv_nmos w=1u l=16u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; fold diode, 16 um2 for about 1% current sigma; larger gates slow the fold loop past its margin
 xmo1 m1 n1 vss vss sg13_lv_nmos w=1u l=16u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; returns ic1 to a
 xmo1c na n1c m1 vss sg13_lv_nmos w=1u l=16u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; cascode
 xmf2 n2c c2 vdd vdd sg13_lv_pmos w=4u l=16u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; copies ic2
-xmn2c n2c n2c n2 vss sg13_lv_nmos w=1u l=16u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; cascode diode
+xmn2c n2c n2c n2 vss sg13_lv_nmos w=4u l=16u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; cascode diode, as xmn1c
 xmn2 n2 n2 vss vss sg13_lv_nmos w=1u l=16u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; fold diode
 xmo2 m2 n2 vss vss sg13_lv_nmos w=1u l=16u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; returns ic2 below r0
 xmo2c nbq n2c m2 vss sg13_lv_nmos w=1u l=16u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; cascode

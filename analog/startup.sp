@@ -27,9 +27,9 @@ xmhc hi pbp vdd vdd sg13_lv_pmos w=1u l=16u ad=0.34p as=0.34p pd=2.68u ps=2.68u 
 xmhs hi nref vss vss sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; twice the diode
 xmhd hi enb vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u  ; en low clears the high verdict, so en rising brings no stale reset
 
-* flat copy: the kick pauses once the mirror carries about 1.2 times its current, because
+* flat copy: the kick pauses well before the mirror reaches its final current, because
 * nodes a and b lag the mirror by several us and a kick held until q1 conducts overshoots into saturation
-xmfc fl pbf vdd vdd sg13_lv_pmos w=1u l=16u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; quarter flat unit
+xmfc fl pbf vdd vdd sg13_lv_pmos w=2u l=16u ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; half a flat unit against half the reference, so the kick stops early enough that q1 stays out of saturation
 xmfs fl nref vss vss sg13_lv_nmos w=1u l=16u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; half the reference
 
 * kick on the low edge only: kick = en and not lo and not fl

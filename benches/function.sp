@@ -63,8 +63,10 @@ while code < 16
   echo "flag_code$&code = $&high"
   let code = code + 1
 end
-* falling code step, code 1 to 4 at 1450 us; it counts only with both thresholds more than 5 C
-* from the die, so the tap crosses vref by several mV whatever the core's trip error
+
+* falling code step, code 1 to 4 at 1450 us
+* it is read only with both thresholds more than 5 C from the die, so the tap crosses vref by
+* several mV whatever the trip error of the core
 let step_applies = ($temp gt 21) * ($temp lt 29)
 echo "step_applies = $&step_applies"
 if step_applies

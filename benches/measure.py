@@ -4,6 +4,7 @@
 Each bench's post step runs one command of this file on $SIGNOFF_DIR/run.log
 and prints further "name = number" lines.
 """
+import cmath
 import math
 import os
 import pathlib
@@ -14,6 +15,8 @@ import hysteresis
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S*)\s*$", re.MULTILINE)
 CODES = 16
+# the loop bench's probe readings, in the order that return_ratio takes them
+LOOP_VECTORS = ("probe_out", "probe_in", "probe_current")
 
 
 class BenchError(RuntimeError):
@@ -152,12 +155,98 @@ def settle(found):
     return {"settle_us": slower(required(found, "supply_start_us"), required(found, "en_start_us"))}
 
 
-def margin(found):
-    intended_state(required(found, "vref_v"), required(found, "ptat_ua"))
-    dc_phase = required(found, "dc_phase_deg")
-    if abs(dc_phase) > 45.0:
-        raise BenchError(f"loop phase {dc_phase:.1f} deg at dc: the loop gain is not positive there")
-    return {"phase_margin_deg": phase_margin(required(found, "phase_at_crossover_deg"))}
+def read_loop(path, names=LOOP_VECTORS):
+    """The frequency and complex probe readings of a wrdata file written with wr_vecnames and wr_singlescale.
+
+    Each complex vector takes two columns, real then imaginary, both under its name; a plot prefix
+    such as "ac1." is dropped.
+    """
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"the ac runs wrote no {path.name}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise BenchError(f"{path.name} holds fewer than two frequencies")
+    header = [name.split(".")[-1] for name in lines[0]]
+    if header[0] != "frequency":
+        raise BenchError(f"{path.name} does not start with the frequency")
+    columns = {}
+    for name in names:
+        if header.count(name) != 2:
+            raise BenchError(f"{path.name} has no complex column {name}")
+        columns[name] = header.index(name)
+    table = {"frequency": [], **{name: [] for name in names}}
+    for row in lines[1:]:
+        if len(row) != len(header):
+            raise BenchError(f"{path.name} has a short row: {' '.join(row)}")
+        try:
+            values = [float(value) for value in row]
+        except ValueError:
+            raise BenchError(f"{path.name} holds a reading that is not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise BenchError(f"{path.name} holds a reading that is not finite")
+        table["frequency"].append(values[0])
+        for name, column in columns.items():
+            table[name].append(complex(values[column], values[column + 1]))
+    frequencies = table["frequency"]
+    if frequencies[0] <= 0 or any(b <= a for a, b in zip(frequencies, frequencies[1:])):
+        raise BenchError(f"{path.name}: the frequencies do not rise from above zero")
+    return table
+
+
+def return_ratio(probe_out, probe_in, probe_current):
+    """Loop gain at a break by Tian's method, from the two injection runs.
+
+    probe_out and probe_in are the voltages either side of the series probe (source plus at the
+    driving side) in the voltage run, probe_current the probe's own branch current in the current run,
+    where the shunt source drives into the driven side.
+    """
+    if probe_in == 0 or probe_current == -1:
+        raise BenchError("an injection run gave a zero reading at the break")
+    voltage_ratio = -probe_out / probe_in
+    # the probe current flows from the driving side into the break, against the returned current
+    current_ratio = -probe_current / (1 + probe_current)
+    denominator = voltage_ratio + current_ratio + 2
+    if denominator == 0:
+        raise BenchError("the injection runs give no finite loop gain")
+    return (voltage_ratio * current_ratio - 1) / denominator
+
+
+def loop_figures(frequencies, loop):
+    """Gain and phase at the lowest frequency, first unity-gain crossing and its margin."""
+    if len(frequencies) != len(loop) or len(loop) < 2:
+        raise BenchError(f"{len(frequencies)} frequencies against {len(loop)} loop readings")
+    gains = [20 * math.log10(abs(value)) if value != 0 else -math.inf for value in loop]
+    phases = [math.degrees(cmath.phase(loop[0]))]
+    for previous, value in zip(loop, loop[1:]):
+        step = math.degrees(cmath.phase(value / previous))
+        phases.append(phases[-1] + step)
+    if abs(phases[0]) > 45.0:
+        raise BenchError(f"loop phase {phases[0]:.1f} deg at {frequencies[0]:g} Hz: the loop gain is not positive there")
+    if gains[0] <= 0:
+        raise BenchError(f"loop gain {gains[0]:.1f} dB at {frequencies[0]:g} Hz: no unity-gain crossing to judge")
+    for index in range(1, len(loop)):
+        if gains[index] <= 0:
+            g0, g1 = gains[index - 1], gains[index]
+            share = g0 / (g0 - g1) if math.isfinite(g1) else 0.0
+            f0, f1 = math.log10(frequencies[index - 1]), math.log10(frequencies[index])
+            crossover = 10 ** (f0 + share * (f1 - f0))
+            phase = phases[index - 1] + share * (phases[index] - phases[index - 1])
+            break
+    else:
+        raise BenchError(f"the loop gain stays above 0 dB up to {frequencies[-1]:g} Hz")
+    return {
+        "dc_gain_db": gains[0],
+        "dc_phase_deg": phases[0],
+        "crossover_khz": crossover / 1e3,
+        "phase_at_crossover_deg": phase,
+        "phase_margin_deg": phase_margin(phase),
+    }
+
+
+def loop_gain(table):
+    loop = [return_ratio(*readings) for readings in zip(*(table[name] for name in LOOP_VECTORS))]
+    return loop_figures(table["frequency"], loop)
 
 
 def flags(found):
