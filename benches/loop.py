@@ -10,12 +10,12 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from measure import BenchError, figures, margin, required  # noqa: E402
+from measure import BenchError, figures, intended_state, loop_gain, read_loop, required  # noqa: E402
 from state import deck, read_state, simulate  # noqa: E402
 
 # the operating point must be the state that the start-up reached, not merely near it
 STATE_TOLERANCE_V = 1e-3
-PRINTED = ("vref_v", "ptat_ua", "ab_mv", "dc_phase_deg", "dc_gain_db", "crossover_khz")
+PRINTED = ("vref_v", "ptat_ua", "ab_mv")
 
 
 def main():
@@ -30,18 +30,19 @@ def main():
     supply = ".param supply={vdd}"
     try:
         started = figures(simulate(folder, "startup", deck(
-            header, netlist, root / "benches/loop_startup.inc", root, supply, "scitrip loop start-up"),
-            newton_only=False))
+            header, netlist, root / "benches/loop_startup.inc", root, supply, "scitrip loop start-up")))
+        (folder / "loop.txt").unlink(missing_ok=True)
         opened = figures(simulate(folder, "loop", deck(
             header, netlist, root / "benches/loop_ac.inc", root, supply + "\n" + read_state(folder),
             "scitrip reference loop gain")))
-        result = margin(opened)
         values = {name: required(opened, name) for name in PRINTED}
+        intended_state(values["vref_v"], ptat_ua=values["ptat_ua"])
         values["startup_vref_v"] = required(started, "startup_vref_v")
         moved = values["vref_v"] - values["startup_vref_v"]
         if abs(moved) > STATE_TOLERANCE_V:
             raise BenchError(f"the operating point's vref lies {moved * 1e3:.2f} mV from the start-up's")
-    except BenchError as error:
+        result = loop_gain(read_loop(folder / "loop.txt"))
+    except (BenchError, OSError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
     for name, value in {**values, **result}.items():

@@ -24,9 +24,9 @@ FAULTS = (
     "has no value",
 )
 
-# what it prints when plain newton fails. A start-up transient meets these at its first point,
-# where every source is at zero: the ladder's rppd nodes make the matrix singular there and
-# gmin stepping finds the unpowered solution. They are noted for such a run, and fail any other.
+# what it prints when plain newton fails. Start-up runs begin with uic from the unpowered state and
+# meet none of these; a caller may still note them rather than fail, for a deck that solves its own
+# first point from nothing.
 FALLBACKS = ("singular matrix", "gmin stepping", "source stepping")
 
 
@@ -53,10 +53,10 @@ def nodesets(text):
     return "\n".join(lines)
 
 
-def read_state(folder):
-    path = pathlib.Path(folder) / STATE_FILE
+def read_state(folder, name=STATE_FILE):
+    path = pathlib.Path(folder) / name
     if not path.is_file():
-        raise BenchError(f"the start-up run wrote no {STATE_FILE}")
+        raise BenchError(f"the run before wrote no {name}")
     return nodesets(path.read_text())
 
 

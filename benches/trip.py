@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Code-8 trip after calibration: calibrate at the corner, then sweep the temperature with the trim held.
 
-Run by signoff as a command bench. The calibration transient writes its final state, and the
-sweeps start from it at the corner's temperature, one upwards and one downwards, so that
-30 C to 90 C is covered. Every point must be the reference's intended state.
+Run by signoff as a command bench. The calibration transient writes its final state. A dc run
+of the sweep deck at the corner's temperature steps done from high to low and writes the state
+again, and the sweeps start from that, one upwards and one downwards, so that 30 C to 90 C is
+covered. Every point must be the reference's intended state.
 """
 import math
 import os
@@ -19,6 +20,9 @@ from state import deck, expand, points, read_state, read_table, simulate  # noqa
 LOW_C = 30.0
 HIGH_C = 90.0
 STEP_C = 0.25
+HANDOVER_FILE = "handover.ic"
+# done steps of about 20 mV; the nand stacks behind it follow within a few newton iterations
+HANDOVER_STEPS = 54
 COLUMNS = ("v(xdut.comp)", "v(xdut.vref)", "v(xdut.tap)", "v(xdut.xcore.t0)", "v(vdd)")
 
 
@@ -51,14 +55,28 @@ def check_sweep(table, vdd):
             raise BenchError(f"at {temp:g} C: {error}") from None
 
 
-def sweep(folder, header, netlist, root, code, start_c, stop_c, step_c, name):
-    params = "\n".join([
+def sweep_params(code, handover=False, start_c=0.0, stop_c=0.0, step_c=1.0, vdd=1.2):
+    return "\n".join([
         f".param trim_code={code}",
+        f".csparam handover={int(handover)}",
+        f".csparam done_start={vdd:g}",
+        f".csparam done_step={-vdd / HANDOVER_STEPS:g}",
         f".csparam sweep_start={start_c:g}",
         f".csparam sweep_stop={stop_c:g}",
         f".csparam sweep_step={step_c:g}",
-        read_state(folder),
     ])
+
+
+def handover(folder, header, netlist, root, code, vdd):
+    params = sweep_params(code, handover=True, vdd=vdd) + "\n" + read_state(folder)
+    (folder / HANDOVER_FILE).unlink(missing_ok=True)
+    simulate(folder, "handover", deck(header, netlist, root / "benches/trip_sweep.inc", root, params,
+                                      "scitrip code-8 trip handover"))
+
+
+def sweep(folder, header, netlist, root, code, start_c, stop_c, step_c, name):
+    params = sweep_params(code, start_c=start_c, stop_c=stop_c, step_c=step_c) + "\n" + \
+        read_state(folder, HANDOVER_FILE)
     simulate(folder, name, deck(header, netlist, root / "benches/trip_sweep.inc", root, params,
                                 "scitrip code-8 trip sweep"))
     written = folder / f"{name}.txt"
@@ -79,9 +97,9 @@ def main():
         return 2
     try:
         calibrated = figures(simulate(folder, "calibrate", deck(
-            header, netlist, root / "benches/trip_calibrate.inc", root, title="scitrip code-8 calibration"),
-            newton_only=False))
+            header, netlist, root / "benches/trip_calibrate.inc", root, title="scitrip code-8 calibration")))
         code = trim_code(calibrated)
+        handover(folder, header, netlist, root, code, vdd)
         temps, comps, vrefs = [], [], []
         for name, stop_c, step_c in sweeps(start_c):
             if (folder / "sweep.txt").exists():

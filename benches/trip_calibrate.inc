@@ -16,7 +16,9 @@ set num_threads=1
 * up to 500 iterations a time point: with the default the npn model stalls at some comparator edges
 option method=gear reltol=1e-4 itl4=500
 save v(vdd) v(done) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4) v(xdut.trim5)
-tran 0.5u 620u
+* uic starts from the unpowered state, where every source is zero, with no operating point to solve.
+* the run ends halfway through a low clock phase, so the captured state has no edge in flight
+tran 0.5u 622.5u uic
 let half = v(vdd)[length(time)-1] / 2
 meas tran done_at when v(done)=$&half rise=1
 let last = length(time) - 1
@@ -29,6 +31,6 @@ end
 let done_ms = done_at * 1e3
 echo "done_ms = $&done_ms"
 echo "trim_code = $&trim_code"
-* final state, the starting point of the temperature sweep
+* final state, the starting point of the handover to the sweep
 wrnodev state.ic
 .endc

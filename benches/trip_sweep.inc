@@ -1,4 +1,4 @@
-* trip bench, second run: the trim code held, temperature swept from the calibration's own
+* trip bench, second and third runs: the trim code held, temperature swept from the calibration's own
 * the engine is replaced by its held outputs, which the interface buffers as in use;
 * done is held low, which leaves the rising trip where it is and keeps the hysteresis loop
 * out of the dc solution, so the comparator output is read in place of flag
@@ -6,7 +6,8 @@
 vdd vdd 0 {vdd}
 ven en_pin 0 {vdd}
 ren en_pin en 1k
-rclk clk 0 1k
+vclk clk_pin 0 0
+rclk clk_pin clk 1k
 vc3 c3_pin 0 {vdd}
 rc3 c3_pin code3 1k
 rc0 code0 0 1k
@@ -35,9 +36,17 @@ option method=gear reltol=1e-4 rshunt=1e11
 * iteration, its zero step deselects the transient op, so a point that does not converge fails
 option gminsteps=0 srcsteps=0
 optran 1 0 0 0 1u 0
-dc temp $&sweep_start $&sweep_stop $&sweep_step
+if handover
+* the calibration ends with done high. Newton does not reach done low from there in one
+* solution, because the nand stacks behind done go from driven to leakage-held, so done is
+* stepped down from vdd first and the last point is the sweep's starting state
+  dc vdone $&done_start 0 $&done_step
+  wrnodev handover.ic
+else
+  dc temp $&sweep_start $&sweep_stop $&sweep_step
 * the ladder top carries the ptat copy, so it shows the state at every point of the sweep
-set wr_singlescale
-set wr_vecnames
-wrdata sweep.txt v(xdut.comp) v(xdut.vref) v(xdut.tap) v(xdut.xcore.t0) v(vdd)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata sweep.txt v(xdut.comp) v(xdut.vref) v(xdut.tap) v(xdut.xcore.t0) v(vdd)
+end
 .endc

@@ -41,7 +41,7 @@ Weak loop at slow
 Held in saturation on a slow ramp at fast
    On a 400 us ramp at the fast corner the reference sat from 0.79 V to 1.12 V with pbp near 0 V and
    vref following vdd, then recovered. Q1 saturates while the collector diode cannot supply it, and
-   every PTAT copy turns fully on. Not fixed yet; listed in ``signoff/pending``.
+   every PTAT copy turns fully on. The window start-up below replaced that circuit.
 
 Start-up and ready
 ------------------
@@ -90,13 +90,16 @@ Resting at mid-rail near the trip
    1.07 V for the whole 50 us window and the tap moved by 4 mV. The pair's gate charge kicks the
    tap, whose impedance is above 1 Mohm because the ladder is fed by a current source, and the
    kick fights the hysteresis. The flag stayed high, but that window took 28,000 time points of a
-   1,400 us run. Not fixed yet; listed in ``signoff/pending``.
+   1,400 us run. The comparator's bias is now its own and the hysteresis current is steered from a
+   fixed bleeder; comp spends 0.26 us in all between 10% and 90% after done.
 
 Offset at 110 C
    At fast, calibrated samples trip 1.2 to 4.0 mV below vref, while slow samples stay under
    0.4 mV. During calibration the input is shorted to vref, whose own leakage shift reaches both
    inputs; in use the input's gate and junction leakage flows through the 0.8 Mohm source alone.
-   Not fixed yet; listed with the offset row.
+   That explanation did not hold: the input current at 110 C is 28 pA (22 uV). The bench read tap
+   and vref at the comparator's edge, after the edge had kicked the tap by 2.1 mV to 2.6 mV. It now
+   reads them 2 us before the edge, and all 20 runs read 0.001 mV to 0.375 mV.
 
 ngspice stalls at the comparator edge
    8 of 20 offset runs and 2 of 10 start-up runs stopped with 'timestep too small', named at an
@@ -104,7 +107,9 @@ ngspice stalls at the comparator edge
    tighter current and charge tolerances, a 100 Gohm shunt and a shorter step did not help. A
    filter on the comparator's PTAT bias (a PMOS resistor and 1.3 pF) cleared the typical run but
    not all seeds. A 20 fF wire load on comp and 500 iterations a time point cleared the failing
-   seed that was traced, but 4 of 20 offset runs and 3 of 10 start-up runs still stall. Open.
+   seed that was traced, but 4 of 20 offset runs and 3 of 10 start-up runs still stall. With the
+   comparator's own bias branch and the kick released earlier (below) every offset and start-up run
+   finishes.
 
 Trim range against step
    A step of at most 0.4 mV and a range of at least +/-12 mV leave a window narrower than the bias
@@ -149,3 +154,71 @@ Engine timing reading
    A comparator model updated on the rising clock edge is seen one edge late, and the 3-cycle SAR
    then decides every bit on stale data. The comparator must settle within one clock period after a
    trial, which the transistor comparator does (8.7 us at 0.3 mV overdrive at tt).
+
+Second circuit
+--------------
+
+Verdict filters charged at an eighth of their current
+   At ff, 110 C and 1.08 V, en tied high, the loop cycled between dead and saturated while ready
+   stayed high. The filter sources were 0.3/20 um copies of a 1/8 um diode, so they charged the
+   2 pF filter nodes with 3.6 nA against 30 nA of discharge, and leakage at 110 C held them near
+   0.15 V. The bias diode is now the same 0.3/20 um device.
+
+Supply good that chattered on a ramp
+   8/17 of vdd against vref trips at 1.0 V once the loop regulates, but on a 400 us ramp vref lags
+   the supply, and at ff, 110 C, 1.08 V ready rose four times between 0.84 V and 1.03 V. Below
+   about 0.75 V vref follows vdd down and passes the test as well. Supply good now counts after
+   holding for about 30 us, and ready also needs vdd - vref above a PMOS threshold.
+
+Kick released too late
+   At slow the kick held until the mirror carried well over its final current; nodes A and B lag by
+   several us, so the loop overshot, pbp fell to 0.32 V with Q1 near saturation and the high
+   verdict fired, and 2 of 10 start-up seeds stopped in ngspice. The flat copy that ends the kick is
+   now half a unit, which ends it at about half the final current.
+
+Bipolar area mismatch
+   The kit draws every npn13G2 instance's area with 10% sigma. With a 2:16 pair that gave 5.9 C of
+   code-8 sigma, more than all MOS devices together (3.5 C). The pair is 8:64 units, which lowers
+   Vbe by about 36 mV and moved the code-8 trip to 45 C; R3 went from 61 to 63 units and the
+   ladder from 78.5 to 72.5 units.
+
+Fold output cascode in triode
+   At tt the cascode of the Q2 fold output had 28 mV less Vds than Vdsat, because its source sits a
+   diode's Vgs above ground and its drain at Q2's base. The cascode diodes are now four times wider,
+   which lowers the output's source by about 70 mV. At fast (110 C) the bases sit lower still and
+   both fold outputs are in triode by up to 117 mV. Wider fold devices (4/16 um) did not clear it at
+   ff, 110 C, 1.08 V and broke the start-up op at fast, so they were not kept. Open.
+
+Transient op in place of an operating point
+   ngspice's op fell back to a 10 us transient op and took its end as the operating point, so DC
+   benches measured whatever state the loop had reached after 10 us. The DC benches now run a
+   start-up transient, write its state with ``wrnodev``, and solve a second deck of the same
+   circuit from those nodesets with Newton only (``optran 1 0 0 0 1u 0``, no gmin or source
+   stepping). A point that does not converge fails, and the log is checked for every fallback.
+   Note that ``optran 0 ...`` switches Newton itself off, and that ``optran`` with a supply ramp
+   leaves every source at zero for the points of a following sweep.
+
+Sources with a DC value
+   ngspice 45 uses a source's DC value for the op that starts a transient, so ``dc ... pwl(...)``
+   gives no ramp. Start-up decks use pwl-only sources and the Newton-only decks DC-only sources.
+
+Singular matrix at the unpowered point
+   Every start-up transient notes a singular matrix at an rppd node of the ladder at t = 0, where
+   every source is at zero, and gmin stepping then finds the unpowered solution. The note is
+   accepted in transient decks only and refused in the Newton-only decks.
+
+Kick cycling at low supply
+   On a 10 ms ramp at tt the run stops in Q1 at 4.48 ms, with vdd at 0.53 V. There the loop cannot
+   hold itself, so each kick ends, the mirror falls back, and the kick starts again about every
+   20 us. With the run stored only from 4.3 ms the same stretch finishes, so the stop depends on
+   the step sequence. Open; listed in ``signoff/pending``.
+
+Offset read at the edge's kick
+   See "Offset at 110 C" above: with the previous comparator and reference, tap and vref read at
+   the comp edge gave -0.55 mV and -1.92 mV (fast seeds 2 and 3), and the same runs read 2 us
+   earlier gave +0.29 mV and +0.23 mV.
+
+DC sweep through the hysteresis fold
+   In the comparator DC deck's done-high sweep, 1 uV steps let the solver follow an unstable
+   mid-rail solution at ff, 110 C and 1.08 V (comp 0.53 V at +2.3 mV). With 10 uV steps the sweep
+   gives 1.39 mV of hysteresis, as the transient does.

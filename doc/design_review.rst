@@ -125,3 +125,265 @@ Second reading
      - medium
      - The pin table states that en must stay low until vdd reaches 1.08 V.
      - The 100 ms ramp run with mismatch is pending.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was reviewed by reading its netlists, benches and logs and by running cases
+on copies. Each finding below names the run or row that now covers it. Figures are from schematic
+runs of the circuit as committed, named by their bench; runs in ``signoff/crossings.toml`` are rows
+of the project's own.
+
+R1: second operating point in ordinary use
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - At tt with en raised after a 400 us ramp the core settled with Q1 saturated and vref at
+       1.12 V, and ready never rose. At ff, 110 C, 1.08 V with en tied high it ended at 0.98 V
+       with ready high from 0.67 V.
+   * - Severity
+     - high
+   * - Fix
+     - A window on the PTAT current with its own reference from vdd through rhigh, a kick on the
+       low edge only, a bounded reset of the mirror gates on the high edge and filtered verdicts
+       (architecture, changes after the first circuit). Faults found while building it: the
+       verdict filters charged at 3.6 nA instead of 30 nA, so a dead loop left ready high at
+       ff, 110 C, 1.08 V; the supply-good test chattered while vref lagged the supply. The filter
+       sources now match their bias diode, ready needs 8/17 of vdd above vref for about 30 us and
+       vdd - vref above a PMOS threshold, and en low presets every verdict.
+   * - Test or run
+     - ``crossings`` rows ``en_late_ready_rises`` and ``en_late_vref_at_ready`` (tt, en at 500 us
+       after a 400 us ramp: one rise, vref 0.77 mV from final), ``en_tied_*`` at tt, slow,
+       fast, ff 110 C 1.08 V and the two passive crossings (one rise, at 1.08 V to 1.12 V).
+       ``supply`` bench (row ``supply_hysteresis``): vdd swept up from a start-up at 1.08 V and
+       down from one at 1.32 V, every point in the intended state, at most 0.5 uV apart.
+
+R2: floating code pin and a kick that saturates the pair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - ``vc3 code3 {vdd}`` had no ground node. Start-up seeds stopped with 'timestep too small' in
+       Q1 as the kick drove pbp toward saturation.
+   * - Severity
+     - high
+   * - Fix
+     - The source is grounded. The kick now stops when a half flat unit beats half the window
+       reference, well before the mirror reaches its final current; at slow seed 3 pbp then
+       falls no lower than 0.49 V (0.32 V before) and the high verdict does not fire.
+   * - Test or run
+     - ``startup`` at tt, slow and fast, 10 seeds each: every run finishes and no log holds a
+       source without a value. The 10 ms ramp at tt still stops in Q1 at 4.48 ms (vdd 0.53 V),
+       where the kick cycles because the loop cannot hold itself; listed in ``signoff/pending``.
+
+R3: offset at fast
+~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - Every fast seed tripped 1.2 mV to 4.0 mV below vref and four runs stalled.
+   * - Severity
+     - high
+   * - Fix
+     - A block run at fast ruled out leakage (28 pA, 22 uV across the source) and early
+       decisions. The bench read tap and vref at the comparator's edge, after the edge had kicked
+       the tap by 2.1 mV to 2.6 mV; it now reads 2 us before the edge. The comparator has its own
+       PTAT bias branch, so no comparator edge reaches pbp.
+   * - Test or run
+     - ``offset`` at slow and fast, 10 seeds each: all 20 finish, 0.001 mV to 0.375 mV.
+
+R4: trip spread before layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - Code-8 trip from 55.1 C to 63.5 C over corners and crossings.
+   * - Severity
+     - high
+   * - Fix
+     - R3 is 63 units and the ladder 72.5 units, centring the core between its extremes.
+   * - Test or run
+     - ``core_trip`` (row ``core_trip8``, 54 C to 62 C): design-time sweeps from the start-up
+       state gave 58.2 C (tt), 58.0 C (slow), 57.7 C (fast), 57.4 C (ff, 110 C, 1.08 V),
+       55.3 C (resistors wcs, bipolars bcs) and 62.0 C (the reverse). ``trip`` gives the
+       whole circuit after calibration.
+
+R5: DC solutions in the wrong state
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - The loop bench at slow measured the saturated state. Nodes A and B sat 1.6 mV apart at
+       fast.
+   * - Severity
+     - high
+   * - Fix
+     - ngspice took the end of a 10 us transient op as the operating point. Every DC bench now
+       starts from a start-up transient, writes its state and solves Newton-only from it,
+       refusing any fallback, and checks the intended state at every point. A to B is 0.06 mV
+       at tt, -0.07 mV at slow and 0.28 mV at fast at the code-8 trip, rising to 0.75 mV at
+       110 C at fast; the fast figure is above the plan's 0.15 mV and stays listed.
+   * - Test or run
+     - ``loop``, ``trip``, ``supply`` and ``core_trip`` benches. The operating-point table is
+       ``doc/operating_points.rst``, written from the ``optable`` bench at every corner of
+       ``signoff/crossings.toml`` (row ``saturation_margin``).
+
+R6: fold loops not opened
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - The collector folds are local loops that the probe at the main loop does not open.
+   * - Severity
+     - medium
+   * - Fix
+     - Not built yet. A fold can only be opened by a break in the reference netlist, which the
+       drawn core must not carry.
+   * - Test or run
+     - Listed in ``signoff/pending`` (fold-loop-bench).
+
+R7: comparator resting at mid-rail
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - With the tap 2 mV from vref, comp rested at mid-rail for 50 us.
+   * - Severity
+     - medium
+   * - Fix
+     - The hysteresis current is steered from a fixed bleeder and the comparator's bias is its
+       own. comp now spends 0.26 us in all between 10% and 90% of the supply after done at tt.
+   * - Test or run
+     - ``function`` at tt (4.25 CPU minutes, was 12 to 15): a falling step from code 1 to code 4
+       with the hysteresis engaged, and ``comp_midrail_us``. The .noise estimate at the code-8
+       trip (``benches/block/comparator_noise.sp`` at 58 C) is 74 uV rms input-referred at tt,
+       76 uV at slow, 74 uV at fast, an estimate.
+
+R8: ready supply figure without a kept run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - README gave ready at 0.98 V and 1.02 V from a run that was not kept.
+   * - Severity
+     - low
+   * - Fix
+     - The figure now comes from a kept row.
+   * - Test or run
+     - ``ramp_en_tied`` (row ``en_tied_ready_supply``, at least 1.0 V).
+
+R9: rules of the changed start-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - The window, kick, bounded reset, filtered verdicts and the comparator's own bias change the
+       architecture and need their runs and a review of their own.
+   * - Severity
+     - high
+   * - Fix
+     - Built as in R1 and R3. The first version was reviewed on its own (below). The mends made
+       after that review (supply-good divider and filter, headroom term, presets, filter sources,
+       kick release, 8:64 pair) have not had a second review yet.
+   * - Test or run
+     - Intended state at every point of every DC sweep (``supply``, ``trip``, ``core_trip``,
+       ``loop``). The supply steps after done and the row with en held low through a 10 ms ramp
+       are not built; both are listed in ``signoff/pending``.
+
+R10: matching
+~~~~~~~~~~~~~
+
+.. list-table::
+   :widths: 20 80
+
+   * - Failing case
+     - Core alone at tt, 30 seeds: trip sigma 20 C.
+   * - Severity
+     - high
+   * - Fix
+     - Mirrors, collector diodes and copies are 4/16 um units and the OTA pair 4/64 um. A
+       design-time breakdown (10 seeds each, kit mismatch of one device kind at a time, 2:16
+       pair) gave 5.9 C from the bipolars, 3.5 C from the MOS devices and 0.5 C from the
+       resistors. The bipolar term is the kit's 10% area sigma per npn13G2 instance, so the pair
+       is now 8 and 64 units. 30 seeds then give 5.8 C sigma (mean 57.8 C). Larger fold devices
+       (4/64 um, then 2/32 um, with 9.6 pF at A and B) left the loop saturated or slow at some
+       corner and were not kept.
+   * - Test or run
+     - ``core_trip`` with 30 seeds at tt (stretch row ``core_trip8_mismatch``, 3-sigma at most
+       4 C), printed unmet.
+
+Review of the changed start-up and reference
+--------------------------------------------
+
+The window start-up, bounded reset and the comparator's own bias branch were reviewed by working
+cases through the specification and the changed plan, on copies of the netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Supply good trips at 0.96 V (slow), 0.91 V (tt), 0.83 V (fast), so the search can run
+       below 1.0 V on a 10 ms ramp.
+     - high
+     - 8/17 of vdd against vref, held for about 30 us, and vdd - vref above a PMOS threshold.
+     - ``en_tied_ready_supply`` at every corner of ``signoff/crossings.toml``.
+   * - 2
+     - Fold ratio errors enter the trip directly, about 7 C of sigma.
+     - medium
+     - Not fixed: larger fold devices lost the loop at some corner (R10).
+     - ``core_trip8_mismatch``.
+   * - 3
+     - Q1 fold loop margin about 31 degrees.
+     - medium
+     - Not fixed; the fold-loop bench is not built.
+     - Listed in ``signoff/pending`` (fold-loop-bench).
+   * - 4
+     - Window reference spread 2.9:1 over corners, low edge above 0.2 uA at fast.
+     - low
+     - Not changed; the ramp rows hold at every corner and crossing.
+     - ``en_tied_*`` rows.
+   * - 5
+     - Kick-switch leakage at 110 C moves A - B by 0.7 mV.
+     - low
+     - The middle node of the two kick switches is pulled to vdd while the kick is off.
+     - ``supply`` (A - B printed) and ``core_trip`` at fast.
+   * - 6
+     - en low leaves the verdicts undefined, so ready pulses after en rises.
+     - low
+     - en low presets lo low and both filter nodes to vdd.
+     - ``en_late_ready_rises``.
+   * - 7
+     - No base-current term in the trip budget.
+     - low
+     - Not changed; the trip rows are simulated with the kit's bipolar model.
+     - ``core_trip8``, ``trip8``.
+   * - 8
+     - Power about 7.3 uW at tt.
+     - low
+     - Inside the 12 uW limit; the 6 uW stretch row stays missed.
+     - ``power`` (7.47 uW).

@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 import sys
@@ -6,6 +7,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
@@ -162,21 +164,120 @@ def test_intended_state_needs_exactly_one_current_figure():
         measure.intended_state(0.47, ptat_ua=0.34, ladder_top_v=0.5)
 
 
-def test_margin_refuses_a_loop_negative_at_dc():
-    found = {"vref_v": 0.47, "ptat_ua": 0.34, "dc_phase_deg": -179.9, "phase_at_crossover_deg": 20.0}
+def toy_loop(frequency):
+    """Loop gain of tests/cases/loop_toy.sp: 1 ms into 1 Mohm parallel with 3 Mohm and 1 nF."""
+    return 1e-3 / (1 / 1e6 + 1 / 3e6 + 2j * math.pi * frequency * 1e-9)
+
+
+def toy_readings(frequency, amplifier=1e-3 * 1e6):
+    """Probe readings of the toy loop, an amplifier of gain -A with 1 Mohm output into the driven side."""
+    driven = 1 / (1 / 3e6 + 2j * math.pi * frequency * 1e-9)
+    ratio = driven / 1e6
+    # voltage run: out - in = 1, in = out-side current through the driven impedance
+    probe_in = 1 / -(amplifier + 1 / ratio + 1)
+    probe_out = 1 + probe_in
+    # current run: 1 A into the driven side, the probe carries what the amplifier returns
+    node = 1 / (1 / driven + (1 + amplifier) / 1e6)
+    probe_current = -(1 + amplifier) * node / 1e6
+    return probe_out, probe_in, probe_current
+
+
+def test_return_ratio_known_answer():
+    for frequency in (1.0, 212.0, 1e4):
+        assert measure.return_ratio(*toy_readings(frequency)) == pytest.approx(toy_loop(frequency), rel=1e-9)
+
+
+def test_return_ratio_of_the_toy_deck_in_ngspice(tmp_path):
+    deck = tmp_path / "loop_toy.sp"
+    deck.write_text((CASES / "loop_toy.sp").read_text())
+    subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, check=True)
+    table = measure.read_loop(tmp_path / "loop.txt")
+    for frequency, *readings in zip(table["frequency"], *(table[name] for name in measure.LOOP_VECTORS)):
+        assert measure.return_ratio(*readings) == pytest.approx(toy_loop(frequency), rel=1e-3)
+    figures = measure.loop_gain(table)
+    assert figures["dc_gain_db"] == pytest.approx(57.5, abs=0.05)
+    assert figures["crossover_khz"] == pytest.approx(159.2, rel=0.02)
+    assert figures["phase_margin_deg"] == pytest.approx(90.0, abs=0.5)
+
+
+def single_pole(gain, pole_hz, frequencies, sign=1):
+    return [sign * gain / (1 + 1j * frequency / pole_hz) for frequency in frequencies]
+
+
+FREQUENCIES = [10 ** (exponent / 20) for exponent in range(20, 161)]
+
+
+def test_loop_figures_single_pole_known_answer():
+    figures = measure.loop_figures(FREQUENCIES, single_pole(100.0, 1e3, FREQUENCIES))
+    assert figures["dc_gain_db"] == pytest.approx(40.0, abs=0.01)
+    assert figures["crossover_khz"] == pytest.approx(100.0, rel=0.01)
+    assert figures["phase_at_crossover_deg"] == pytest.approx(-89.4, abs=0.1)
+    assert figures["phase_margin_deg"] == pytest.approx(90.6, abs=0.1)
+
+
+def test_loop_figures_follow_the_phase_past_180():
+    # three poles at 1 khz: crossover at 4.5 khz, where the phase is -232 deg
+    loop = [100.0 / (1 + 1j * frequency / 1e3) ** 3 for frequency in FREQUENCIES]
+    figures = measure.loop_figures(FREQUENCIES, loop)
+    assert figures["crossover_khz"] == pytest.approx(4.47, rel=0.02)
+    assert figures["phase_at_crossover_deg"] == pytest.approx(-232.4, abs=1.0)
+    assert figures["phase_margin_deg"] == pytest.approx(-52.4, abs=1.0)
+
+
+def test_loop_figures_refuse_a_loop_negative_at_dc():
     with pytest.raises(measure.BenchError):
-        measure.margin(found)
+        measure.loop_figures(FREQUENCIES, single_pole(100.0, 1e3, FREQUENCIES, sign=-1))
 
 
-def test_margin_refuses_the_saturated_state():
-    found = {"vref_v": 0.973, "ptat_ua": 3.1, "dc_phase_deg": 0.0, "phase_at_crossover_deg": 20.0}
+def test_loop_figures_refuse_a_loop_without_a_crossing():
     with pytest.raises(measure.BenchError):
-        measure.margin(found)
+        measure.loop_figures(FREQUENCIES, single_pole(0.5, 1e3, FREQUENCIES))
+    with pytest.raises(measure.BenchError):
+        measure.loop_figures(FREQUENCIES[:40], single_pole(100.0, 1e3, FREQUENCIES[:40]))
+    with pytest.raises(measure.BenchError):
+        measure.loop_figures(FREQUENCIES, single_pole(100.0, 1e3, FREQUENCIES)[:-1])
 
 
-def test_margin_in_the_intended_state():
-    found = {"vref_v": 0.47, "ptat_ua": 0.34, "dc_phase_deg": 0.1, "phase_at_crossover_deg": 24.6}
-    assert measure.margin(found) == {"phase_margin_deg": pytest.approx(155.4)}
+def test_return_ratio_refuses_a_dead_break():
+    with pytest.raises(measure.BenchError):
+        measure.return_ratio(1.0, 0.0, 0.5)
+    with pytest.raises(measure.BenchError):
+        measure.return_ratio(1.0, 0.5, -1.0)
+
+
+LOOP_HEADER = (" frequency ac1.probe_out ac1.probe_out ac1.probe_in ac1.probe_in"
+               " probe_current probe_current\n")
+
+
+def test_read_loop_known_answer(tmp_path):
+    path = tmp_path / "loop.txt"
+    path.write_text(LOOP_HEADER + " 10 1 0.5 -2 0 3 -1\n 20 4 0 5 6 7 8\n")
+    table = measure.read_loop(path)
+    assert table["frequency"] == [10.0, 20.0]
+    assert table["probe_out"] == [1 + 0.5j, 4]
+    assert table["probe_in"] == [-2, 5 + 6j]
+    assert table["probe_current"] == [3 - 1j, 7 + 8j]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    LOOP_HEADER + " 10 1 0.5 -2 0 3 -1\n",
+    LOOP_HEADER.replace("probe_current probe_current", "probe_current") + " 10 1 0.5 -2 0 3\n 20 4 0 5 6 7\n",
+    LOOP_HEADER + " 10 1 0.5 -2 0 3 -1\n 20 4 0 5 6 7\n",
+    LOOP_HEADER + " 10 1 0.5 -2 0 3 -1\n 20 4 0 5 6 7 nan\n",
+    LOOP_HEADER + " 10 1 0.5 -2 0 3 -1\n 20 4 0 5 6 7 x\n",
+    LOOP_HEADER + " 20 1 0.5 -2 0 3 -1\n 10 4 0 5 6 7 8\n",
+])
+def test_read_loop_refuses_a_garbled_file(tmp_path, text):
+    path = tmp_path / "loop.txt"
+    path.write_text(text)
+    with pytest.raises(measure.BenchError):
+        measure.read_loop(path)
+
+
+def test_read_loop_needs_the_file(tmp_path):
+    with pytest.raises(measure.BenchError):
+        measure.read_loop(tmp_path / "loop.txt")
 
 
 def test_crossings_known_answer_up_and_down():

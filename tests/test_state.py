@@ -93,3 +93,11 @@ def test_deck_carries_the_nodesets_before_the_body(tmp_path):
                       ".nodeset v(vref)=0.47", title="scitrip test")
     assert text.splitlines()[:5] == ["scitrip test", ".include head.spice", ".include cells.spice",
                                      ".nodeset v(vref)=0.47", "vdd vdd 0 1.2"]
+
+
+def test_read_state_takes_a_named_file(tmp_path):
+    (tmp_path / state.STATE_FILE).write_text(".ic v(vref) = 0.47\n")
+    with pytest.raises(BenchError):
+        state.read_state(tmp_path, "handover.ic")
+    (tmp_path / "handover.ic").write_text(".ic v(done) = 4.8e-09\n")
+    assert state.read_state(tmp_path, "handover.ic") == ".nodeset v(done)=4.8e-09"

@@ -56,3 +56,15 @@ def test_supply_check_passes_and_refuses():
     table["v(vdd)"] = [1.08, 0.0]
     with pytest.raises(BenchError):
         supply.check_sweep(table)
+
+
+def test_handover_steps_done_down_from_the_supply():
+    lines = trip.sweep_params(40, handover=True, vdd=1.08).splitlines()
+    assert lines[:4] == [".param trim_code=40", ".csparam handover=1", ".csparam done_start=1.08",
+                         ".csparam done_step=-0.02"]
+
+
+def test_sweep_params_carry_the_temperature_sweep():
+    lines = trip.sweep_params(7, start_c=110.0, stop_c=30.0, step_c=-0.25).splitlines()
+    assert ".csparam handover=0" in lines
+    assert lines[-3:] == [".csparam sweep_start=110", ".csparam sweep_stop=30", ".csparam sweep_step=-0.25"]

@@ -9,9 +9,9 @@ SystemVerilog. It runs from 1.08 V to 1.32 V over 0 C to 110 C with a 100 kHz cl
 
 ```
              +---------------------------- core ----------------------------------+
- en -------->| startup: kick on pbf, ready = running and vdd good ---------> ready  |
+ en -------->| startup: window on the PTAT copy, kick, bounded reset -------> ready  |
              | reference: OTA (B, A -> vgo = pbf) -> PMOS mirrors -> A, B, vref      |
-             |   Q1 (2 units) at A, R0 + Q2 (16 units) below B, collector folds     |
+             |   Q1 (8 units) at A, R0 + Q2 (64 units) below B, collector folds     |
              |   Q1 collector diode (pbp) -> PMOS copy -> ladder top                |
              | ladder: R0, R1a, R1b, R3 and 16 taps, one rppd unit                  |
  code[3:0] ->| tap tree: four levels of transmission gates ---------------------+--> tap
@@ -62,10 +62,14 @@ is copied from the Q1 collector diode (pbp) into the ladder and the comparator's
 branch current (pbf) feeds the trim DAC. Tap n sits at 283.15 / (283.15 + 6 n) of the ladder, so
 it crosses vref at 10 C + 6 C x n.
 
-At power-up the start-up kicks the mirror gate until a copy of Q1's collector current takes over,
-and ready rises once that copy beats a sixth of the branch current and vdd is near 1 V (0.98 V at
-tt and 1.02 V at slow on a 400 us ramp of the core schematic, a design-time run that was not kept;
-on a 1 us ramp ready comes earlier, see `signoff/pending`). The engine
+At power-up the start-up compares a copy of the PTAT current with a window whose edges come from
+its own reference, a current from vdd through rhigh. Below the low edge it kicks the mirror gate,
+until half a flat unit beats half that reference; above the high edge it pulls the mirror gates to
+vdd for one filter time, and the loop restarts from dead. Both verdicts are filtered for about
+30 us, longer than the loop's recovery from a supply step. ready rises once the PTAT copy is inside
+the window, 8/17 of vdd has stood above vref for about 30 us and vdd - vref exceeds a PMOS
+threshold. On a 400 us ramp with en tied high that is at 1.08 V to 1.12 V over the corners of
+``signoff/crossings.toml`` (row ``en_tied_ready_supply``). The engine
 then waits 16 cycles, shorts the comparator's input to vref, runs the 6-bit search at 3 cycles per
 bit (one retry at code 0 or 63), releases the input and raises done, 39 cycles after ready. After
 done a comp-switched current lowers the falling threshold by about 1 mV.
