@@ -47,6 +47,11 @@ layout-png: layout
 	for cell in ladder tap_tree; do \
 		$(KLAYOUT_PYTHON) layout/kit.py picture $(GDS_DIR)/$$cell.gds doc/layout_$$cell.png || exit 1; done
 
+# operating-point tables of the reference and ota, from the last run of signoff/crossings.toml
+.PHONY: optable-doc
+optable-doc:
+	python3 doc/operating_points.py build/signoff/crossings
+
 # python packages the tests and the layout scripts import
 .PHONY: deps
 deps:

@@ -60,7 +60,7 @@ def sweep_params(code, handover=False, start_c=0.0, stop_c=0.0, step_c=1.0, vdd=
         f".param trim_code={code}",
         f".csparam handover={int(handover)}",
         f".csparam done_start={vdd:g}",
-        f".csparam done_step={-vdd / HANDOVER_STEPS:g}",
+        f".csparam done_step={-vdd / HANDOVER_STEPS:.9g}",
         f".csparam sweep_start={start_c:g}",
         f".csparam sweep_stop={stop_c:g}",
         f".csparam sweep_step={step_c:g}",
