@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Failures met while building the first whole circuit, each with its cause and the fix. Every figure
+Failures met while building the circuit, each with its cause and the fix. Every figure
 comes from a schematic run, at the typical corner unless a corner is named: the sign-off benches of
 ``signoff run signoff/scitrip.toml``, the block decks under ``benches/block/`` run with
 ``signoff sim``, or design-time decks of the core that were not kept (the 400 us supply ramp, the
@@ -222,3 +222,36 @@ DC sweep through the hysteresis fold
    In the comparator DC deck's done-high sweep, 1 uV steps let the solver follow an unstable
    mid-rail solution at ff, 110 C and 1.08 V (comp 0.53 V at +2.3 mV). With 10 uV steps the sweep
    gives 1.39 mV of hysteresis, as the transient does.
+
+Loop probe sign
+   The loop bench formed the current-injection ratio of Tian's method with the wrong sign. That
+   doubled the DC loop gain at tt and turned the phase upward, so the margin read 119.6 degrees
+   instead of 59.7 degrees, and at fast it flipped the computed gain negative and refused a stable
+   loop. The ratio is now formed in ``benches/measure.py`` and checked against a toy loop of known
+   gain (``tests/cases/loop_toy.sp``). The "Loop phase that rises" note above came from the same
+   error. Without the mirror-gate capacitor the margin falls to 31 degrees at tt, 23 at slow and 44
+   at fast, which the planted compensation fault relies on.
+
+Sweep handover
+   The trip sweep holds done low while the calibration ends with done high. The NAND stacks behind
+   done then lose their drive and plain Newton diverged from the calibration state at slow and
+   fast. A DC step of done from vdd to 0 at the corner temperature now hands a consistent state to
+   the sweep. At tt the sweep still stops inside the comparator's transition (53.25 C).
+
+Comparator and reference limit cycle
+   The whole circuit after calibration trips at 54.4 C (slow) and 52.6 C (fast), about 5 C below the
+   core's own tap-against-vref trip (58 C), and the function bench's falling step at tt read the
+   tap 6.2 mV above vref. A run saving tap, ladder top, vref, pbp, pbf, comp and the tree nodes
+   showed the cause: the trim DAC's split node and branch drains follow o1p, and their gate charge
+   moves pbf by 1 mV to 2 mV at each comparator edge. The reference loop then rings for about 30 us
+   at about 3.5 us a period, and near a threshold comp re-triggers on every ring, so the ladder top
+   swung 33 mV peak to peak. The tap tree, cal switch and leakage were ruled out (tap, tree nodes and
+   comparator input agree within 0.1 mV). The flag read right at code 4 earlier in the same run only
+   because its sample fell on a low phase. A mend was run but is not in this version: the DAC takes
+   its own flat bias (one pbf copy into an NMOS mirror and a local PMOS diode) and 2.8 pF on pbf
+   replaces the gate capacitance the loop relied on. With it the function bench gave no flag error
+   at tt, slow and fast and the step margins +26.3 mV and -2.6 mV at tt, offset at slow (3 seeds)
+   0.078 mV to 0.259 mV, phase margin 54.2 and 63.7 degrees at slow and fast, and power 8.39 uW;
+   the DAC step rose to 0.413 mV at fast. Start-up, calibration and the trip were not run with it.
+   The function bench samples the flag once per code and cannot see such a cycle; a count of comp
+   edges per held code would.

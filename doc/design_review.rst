@@ -215,7 +215,9 @@ R4: trip spread before layout
      - ``core_trip`` (row ``core_trip8``, 54 C to 62 C): design-time sweeps from the start-up
        state gave 58.2 C (tt), 58.0 C (slow), 57.7 C (fast), 57.4 C (ff, 110 C, 1.08 V),
        55.3 C (resistors wcs, bipolars bcs) and 62.0 C (the reverse). ``trip`` gives the
-       whole circuit after calibration.
+       whole circuit after calibration, which still misses: 54.4 C at slow, 52.6 C at fast and no
+       figure at tt, because a limit cycle between the comparator and the reference moves it
+       (design notes, listed with the trip8 row).
 
 R5: DC solutions in the wrong state
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -269,8 +271,9 @@ R7: comparator resting at mid-rail
      - The hysteresis current is steered from a fixed bleeder and the comparator's bias is its
        own. comp now spends 0.26 us in all between 10% and 90% of the supply after done at tt.
    * - Test or run
-     - ``function`` at tt (4.25 CPU minutes, was 12 to 15): a falling step from code 1 to code 4
-       with the hysteresis engaged, and ``comp_midrail_us``. The .noise estimate at the code-8
+     - ``function`` at tt (about 5 CPU minutes, was 12 to 15): a falling step from code 1 to code
+       4 with the hysteresis engaged, and ``comp_midrail_us``. The step now fails at tt on the
+       comparator and reference limit cycle of the trip8 row, which a sampled flag cannot see. The .noise estimate at the code-8
        trip (``benches/block/comparator_noise.sp`` at 58 C) is 74 uV rms input-referred at tt,
        76 uV at slow, 74 uV at fast, an estimate.
 

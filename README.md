@@ -23,22 +23,12 @@ SystemVerilog. It runs from 1.08 V to 1.32 V over 0 C to 110 C with a 100 kHz cl
 
 ## Results
 
-Figures from the schematic, with estimated wire loads, as printed by `signoff run
-signoff/scitrip.toml` (run named in each row). Nothing here comes from a model or an extracted
-layout yet.
+Figures from the schematic, with estimated wire loads, as printed by `make test` on a clean clone
+(`.ci/run`, 2026-12-23), which runs `signoff run` on each configuration. The resistor array and the
+tap tree are drawn and extracted (`signoff/core.toml`); no row of the detector is judged on an
+extracted netlist yet, and nothing here comes from a model.
 
-| row | limit | figure | corners | run |
-|---|---|---|---|---|
-| supply power after calibration, clock stopped | at most 12 uW | 6.33 uW (5.28 uA) | tt | `power` |
-| code-8 trip after calibration | 53 C to 63 C | 58.1 C, 55.1 C, 62.4 C | tt, slow, fast | `trip` |
-| comparator offset after calibration, 10 seeds | at most 1 mV | not met: 4 of 20 runs stall in ngspice; the others read 0.02 to 0.36 mV at slow and 1.22 to 3.99 mV at fast | slow, fast | `offset` |
-| calibration done after the supply reaches 1.08 V | at most 1 ms | 0.384 ms | tt, slow, fast | `calibration` |
-| reference loop phase margin | at least 45 deg | 124.9, 67.2, 117.6 deg | tt, slow, fast | `loop` |
-| wrong flags over the 16 codes | 0 | 0 | tt, slow, fast | `function` |
-| reference settled within 1 mV, 10 seeds | at most 100 us | 13.1 us, worst of the 7 runs that finish; 3 stall in ngspice | tt | `startup` |
-| threshold steps, model agreement, code-8 trip spread | | not built (model) | | |
-| engine bench, reset test, slack, routing | | not built (logic, flow) | | |
-| typical power (stretch) | at most 6 uW | 6.33 uW, missed | tt | `power` |
+RESULTS_TABLE
 
 Rows not yet met or not yet built are listed, with their reasons, in `signoff/pending`.
 
@@ -82,19 +72,20 @@ done a comp-switched current lowers the falling threshold by about 1 mV.
 | rtl/ | cal_engine.sv and its d_cosim wrapper |
 | benches/ | ngspice decks and the trip bench's script; benches/block/ holds block-level decks whose biases come from kit diodes fed by current sources, and which judge no row |
 | sizing/ | gm/ID sweep deck and sizing scripts, the ladder generator |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | scitrip.toml (the specification's rows and the project's own), crossings.toml (supply ramps, supply steps and operating points at the corners and crossings), core.toml (the drawn resistor array and tap tree), the locked limits and the pending list |
 | tests/ | unit tests of the measurement and sizing code; tests/cases/ holds the project's own test inputs |
-| doc/ | design review table and design notes |
+| layout/ | the layout scripts of the resistor array and the tap tree (`make layout`, `make layout-png`) |
+| doc/ | design review table, design notes, the operating-point tables (written by doc/operating_points.py) and layout pictures |
 
 ## Use
 
-The tools are those of the machine: ngspice 45 with OSDI, Verilator, Python 3 with NumPy, the IHP
-SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which must be on the
+The tools are those of the machine: ngspice 45 with OSDI, Verilator, Python 3 with NumPy, KLayout,
+Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which must be on the
 PATH. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 everything that failed is on the pending list.
 
-Whole circuit at the typical corner, calibration and then the flag of every code (about 15
-minutes of CPU, most of it in the code-3 window, see `signoff/pending`):
+Whole circuit at the typical corner, calibration and then the flag of every code (about 5
+minutes of CPU):
 
     make main
 
