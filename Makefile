@@ -52,6 +52,11 @@ layout-png: layout
 optable-doc:
 	python3 doc/operating_points.py build/signoff/crossings
 
+# README's table of results, from the last sign-off runs in build/signoff
+.PHONY: results-doc
+results-doc:
+	python3 doc/results.py signoff/scitrip.toml signoff/crossings.toml signoff/core.toml
+
 # python packages the tests and the layout scripts import
 .PHONY: deps
 deps:

@@ -98,7 +98,7 @@ xmc2 c2 c2 vdd vdd sg13_lv_pmos w=4u l=16u ad=1.36p as=1.36p pd=8.68u ps=8.68u  
 * cascoded, so the pmos copy sees the collector diode's drain voltage and the nmos output its diode's
 xmf1 n1c pbp vdd vdd sg13_lv_pmos w=4u l=16u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; copies ic1
 xmn1c n1c n1c n1 vss sg13_lv_nmos w=4u l=16u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; cascode diode, four times wide so its lower vgs leaves the output cascode saturated
-xmn1 n1 n1 vss vss sg13_lv_nmos w=1u l=16u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; fold diode, 16 um2 for about 1% current sigma; larger gates slow the fold loop past its margin
+xmn1 n1 n1 vss vss sg13_lv_nmos w=1u l=16u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; fold diode, 16 um2 for about 1% current sigma; larger gates lower the fold loop's inner pole
 xmo1 m1 n1 vss vss sg13_lv_nmos w=1u l=16u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; returns ic1 to a
 xmo1c na n1c m1 vss sg13_lv_nmos w=1u l=16u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; cascode
 xmf2 n2c c2 vdd vdd sg13_lv_pmos w=4u l=16u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; copies ic2
@@ -114,9 +114,23 @@ xml ltop pbp vdd vdd sg13_lv_pmos w=4u l=16u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmpd pbf en vdd vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; en low holds the mirror off, long l for little leakage at 110 c
 
 * compensation
-* the fold loops (gain about 20) need node a and b to dominate them, and the main loop must stay below them
-xca na vss cap_cmim w=40u l=40u  ; about 2.4 pf
-xcb nb vss cap_cmim w=40u l=40u  ; matches a, keeps the main loop symmetric
-xcg vdd pbf cap_cmim w=60u l=60u  ; about 5.4 pf, main loop dominant pole at the mirror gate
+* each collector fold is a local loop with a gain near 18 and its second pole at the ptat gate (150 to 200 khz),
+* so a plain capacitor on node a left it 24 degrees; a series resistor puts a zero under that pole
+xrnaz1 na naz1 vss rppd w=0.5u l=40u  ; six units, about 120 kohm, zero near 250 khz
+xrnaz2 naz1 naz2 vss rppd w=0.5u l=40u
+xrnaz3 naz2 naz3 vss rppd w=0.5u l=40u
+xrnaz4 naz3 naz4 vss rppd w=0.5u l=40u
+xrnaz5 naz4 naz5 vss rppd w=0.5u l=40u
+xrnaz6 naz5 naz6 vss rppd w=0.5u l=40u
+xca naz6 vss cap_cmim w=60u l=60u  ; about 5.4 pf, dominant pole of the q1 fold
+xcb nb vss cap_cmim w=40u l=40u  ; about 2.4 pf, main loop pole at node b
+xrnqz1 nbq nqz1 vss rppd w=0.5u l=40u  ; the same zero for the q2 fold at its own node
+xrnqz2 nqz1 nqz2 vss rppd w=0.5u l=40u
+xrnqz3 nqz2 nqz3 vss rppd w=0.5u l=40u
+xrnqz4 nqz3 nqz4 vss rppd w=0.5u l=40u
+xrnqz5 nqz4 nqz5 vss rppd w=0.5u l=40u
+xrnqz6 nqz5 nqz6 vss rppd w=0.5u l=40u
+xcq nqz6 vss cap_cmim w=60u l=60u  ; about 5.4 pf, dominant pole of the q2 fold; 2.4 pf left it 9.7 db of gain margin at fast
+xcg vdd pbf cap_cmim w=90u l=90u  ; about 12 pf, main loop dominant pole at the mirror gate, for 10 db of gain margin with node a's pole near the crossover; more slows the start-up past 100 us at slow
 xcr vref vss cap_cmim w=30u l=30u  ; about 1.4 pf, holds vref against comparator kickback
 .ends

@@ -1,26 +1,34 @@
 .subckt trim_dac trim0 trim1 trim2 trim3 trim4 trim5 o1p o1m pbf vdd vss
 
-* flat current, a pbf copy stacked six high
+* own flat bias
+* the dac's gates sit on pflat, not on pbf: the split node moves at every comparator edge, and its
+* charge through the large split gates would otherwise kick the reference loop (a limit cycle near a trip)
+xcopy pcopy pbf vdd vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; flat unit, the only gate the dac puts on pbf
+xflatn pcopy pcopy vss vss sg13_lv_nmos w=2u l=32u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; long nmos diode, strong inversion for matching
+xflatm pflat pcopy vss vss sg13_lv_nmos w=2u l=32u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xflatn, returns the unit current
+xflatp pflat pflat vdd vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; flat unit diode, pflat follows pbf
+
+* flat current, a pflat copy stacked six high
 * six devices in series give 1/24 of the unit w/l, about 70 nA at tt, so no device needs a sub-minimum width
-xstack1 stack1 pbf vdd vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; flat unit
-xstack2 stack2 pbf stack1 vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; flat unit
-xstack3 stack3 pbf stack2 vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; flat unit
-xstack4 stack4 pbf stack3 vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; flat unit
-xstack5 stack5 pbf stack4 vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; flat unit
-xstack6 split pbf stack5 vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; flat unit
+xstack1 stack1 pflat vdd vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; flat unit
+xstack2 stack2 pflat stack1 vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; flat unit
+xstack3 stack3 pflat stack2 vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; flat unit
+xstack4 stack4 pflat stack3 vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; flat unit
+xstack5 stack5 pflat stack4 vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; flat unit
+xstack6 split pflat stack5 vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; flat unit
 
 * binary split
 * every finger shares source, gate and well, so the current divides by finger count whatever the corner.
-* the gate sits on pbf, which holds the split node 0.8 V to 0.9 V, above the first-stage outputs near the trip.
+* the gate sits on pflat, which holds the split node 0.8 V to 0.9 V, above the first-stage outputs near the trip.
 * 8 um2 fingers give about 2% current sigma, which keeps the 31 to 32 step within half a step
-xsplit0 branch0 pbf split split sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; one unit
-xsplit1 branch1 pbf split split sg13_lv_pmos w=4u l=4u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; 2 unit fingers
-xsplit2 branch2 pbf split split sg13_lv_pmos w=8u l=4u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u ; 4 unit fingers
-xsplit3 branch3 pbf split split sg13_lv_pmos w=16u l=4u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u ; 8 unit fingers
-xsplit4 branch4 pbf split split sg13_lv_pmos w=32u l=4u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u ; 16 unit fingers
-xsplit5 branch5 pbf split split sg13_lv_pmos w=64u l=4u ng=32 ad=12.16p as=12.76p pd=76.16u ps=80.76u ; 32 unit fingers
+xsplit0 branch0 pflat split split sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; one unit
+xsplit1 branch1 pflat split split sg13_lv_pmos w=4u l=4u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; 2 unit fingers
+xsplit2 branch2 pflat split split sg13_lv_pmos w=8u l=4u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u ; 4 unit fingers
+xsplit3 branch3 pflat split split sg13_lv_pmos w=16u l=4u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u ; 8 unit fingers
+xsplit4 branch4 pflat split split sg13_lv_pmos w=32u l=4u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u ; 16 unit fingers
+xsplit5 branch5 pflat split split sg13_lv_pmos w=64u l=4u ng=32 ad=12.16p as=12.76p pd=76.16u ps=80.76u ; 32 unit fingers
 * 8 more fingers go to ground, which sets the step to 63/71 of what the stack alone would give
-xdump vss pbf split split sg13_lv_pmos w=16u l=4u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u ; 8 unit fingers, trims the step under 0.4 mV
+xdump vss pflat split split sg13_lv_pmos w=16u l=4u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u ; 8 unit fingers, trims the step under 0.4 mV
 
 * steering switches
 * a set bit sends its branch into o1p and pushes comp high

@@ -6,7 +6,6 @@ be saturated and writes optable.csv (device, region, ids, vgs - vth, vds, vds - 
 run folder, from which doc/operating_points.rst is generated.
 """
 import csv
-import os
 import pathlib
 import re
 import sys
@@ -14,7 +13,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 from measure import BenchError, figures  # noqa: E402
-from state import deck, read_state, simulate  # noqa: E402
+from state import deck, read_state, report, signoff_env, simulate  # noqa: E402
 
 QUANTITIES = ("ids", "vgs", "vth", "vds", "vdss")
 DEVICE = re.compile(r"^(xm\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(sg13_lv_[np]mos)\b", re.MULTILINE)
@@ -88,38 +87,25 @@ def smallest_margin(rows):
     return worst["margin_mv"], worst["device"]
 
 
-def main():
-    root = pathlib.Path.cwd()
-    try:
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        supply = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as missing:
-        print(f"optable: corner not given ({missing})", file=sys.stderr)
-        return 2
-    try:
-        listed = devices(root)
-        started = f".param supply={supply:g}"
-        simulate(folder, "startup", deck(header, netlist, root / "benches/loop_startup.inc", root, started,
-                                          "scitrip core start-up"), newton_only=False)
-        body = folder / "op_body.inc"
-        body.write_text(op_body(listed))
-        log = simulate(folder, "op", deck(header, netlist, body, root, started + "\n" + read_state(folder),
-                                           "scitrip core operating point"))
-        rows = table(listed, figures(log))
-        margin, device = smallest_margin(rows)
-    except (BenchError, OSError) as error:
-        print(f"optable: {error}", file=sys.stderr)
-        return 1
+def measure():
+    env = signoff_env(corner=True)
+    folder, header, netlist, root = env.folder, env.header, env.netlist, env.root
+    listed = devices(root)
+    started = f".param supply={env.vdd:g}"
+    simulate(folder, "startup", deck(header, netlist, root / "benches/loop_startup.inc", root, started,
+                                      "scitrip core start-up"), newton_only=False)
+    body = folder / "op_body.inc"
+    body.write_text(op_body(listed))
+    log = simulate(folder, "op", deck(header, netlist, body, root, started + "\n" + read_state(folder),
+                                       "scitrip core operating point"))
+    rows = table(listed, figures(log))
+    margin, device = smallest_margin(rows)
     with open(folder / "optable.csv", "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
         writer.writeheader()
         writer.writerows(rows)
-    print(f"saturation_margin_mv = {margin:.1f}")
-    print(f"# smallest margin at {device}")
-    return 0
+    return {"saturation_margin_mv": margin, "smallest margin at": device}
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(report("optable", measure))

@@ -6,7 +6,8 @@ ren enp en 1k
 vc0 code0 0 0
 vc1 code1 0 0
 vc2 code2 0 0
-vc3 code3 0 {vdd}
+* code 8: code3 tied high, so it follows the supply up
+rc3 vdd code3 1k
 xdut en code0 code1 code2 code3 tap vref pbp pbf pbf ready vdd 0 core
 
 * next stage: the comparator's input gates

@@ -5,10 +5,12 @@ first, which writes its final node voltages with wrnodev, and then a second deck
 same circuit that takes them as nodesets and solves with plain Newton only.
 """
 import math
+import os
 import pathlib
 import re
 import subprocess
 import sys
+import types
 
 from measure import BenchError
 
@@ -28,6 +30,20 @@ FAULTS = (
 # meet none of these; a caller may still note them rather than fail, for a deck that solves its own
 # first point from nothing.
 FALLBACKS = ("singular matrix", "gmin stepping", "source stepping")
+
+# plain newton can stop a long dc sweep inside the comparator's transition, at a point that moves with
+# the sweep's history; a fresh fine sweep across that point from the same state gets through
+STOPPED = "too many iterations without convergence"
+STOP_LINES = (
+    "error: the operating point could not be simulated successfully.",
+    "doanalyses: too many iterations without convergence",
+    "dc simulation(s) aborted",
+    "error: incomplete or empty netlist",
+)
+SWEEP_FILE = "sweep.txt"
+# a point where plain newton stops can sit on a fold of the solution; steps of 0.05 jump it where 0.01 do not
+RETRY_STEPS = (0.05, 0.01)
+FINE_BEFORE = 0.5
 
 
 def nodesets(text):
@@ -148,3 +164,107 @@ def read_table(path, columns, count):
                 raise BenchError(f"{path.name}: {column} is not finite")
             table[column].append(value)
     return table
+
+
+def stopped_only(lines):
+    """True when every fault line of a log is the solver stopping a dc sweep."""
+    return bool(lines) and all(line.lower() in STOP_LINES for line in lines)
+
+
+def partial_table(path, columns, start, step):
+    """The points that a sweep stopped by the solver wrote, which must lie on its grid from start."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"the stopped sweep wrote no {path.name}")
+    count = len([line for line in path.read_text().splitlines() if line.strip()]) - 1
+    if count < 2:
+        raise BenchError(f"the sweep stopped after {max(count, 0)} points")
+    table = read_table(path, columns, count)
+    for index, value in enumerate(table["sweep"]):
+        if abs(value - (start + index * step)) > 1e-6:
+            raise BenchError(f"{path.name}: point {index} at {value:g} is off the sweep's grid")
+    return table
+
+
+def run_sweep(folder, name, text, columns, start, stop, step):
+    """One dc sweep deck that writes sweep.txt: its table, and whether the solver stopped it."""
+    folder = pathlib.Path(folder)
+    (folder / SWEEP_FILE).unlink(missing_ok=True)
+    written = folder / f"{name}.txt"
+    try:
+        simulate(folder, name, text)
+    except BenchError:
+        log = (folder / f"{name}.log").read_text()
+        if STOPPED not in log.lower() or not stopped_only(faults(log)):
+            raise
+        if not (folder / SWEEP_FILE).is_file():
+            raise BenchError(f"{name}: the stopped sweep wrote no points") from None
+        (folder / SWEEP_FILE).replace(written)
+        return partial_table(written, columns, start, step), True
+    if not (folder / SWEEP_FILE).is_file():
+        raise BenchError(f"{name}: the sweep wrote no {SWEEP_FILE}")
+    (folder / SWEEP_FILE).replace(written)
+    return read_table(written, columns, points(start, stop, abs(step))), False
+
+
+def joined(first, second, after):
+    """first's points before after (in second's direction), then second's."""
+    direction = 1 if second["sweep"][-1] >= second["sweep"][0] else -1
+    keep = [index for index, value in enumerate(first["sweep"]) if (value - after) * direction < -1e-9]
+    return {column: [first[column][index] for index in keep] + second[column] for column in first}
+
+
+def covered_sweep(folder, name, write, columns, start, stop, step, check):
+    """A sweep from start to stop that gets past points where plain Newton stops.
+
+    write(start, stop, step) gives the deck, check(table) refuses a table whose state is wrong. Where
+    a sweep stops, the next one starts FINE_BEFORE before the stop, from the same starting state, with
+    the next of RETRY_STEPS, and runs to the end. ngspice's dc sweep can drop its last point to
+    rounding (54 C to 56 C in 0.05 C steps gives 40 points), so each deck is given a stop half a step
+    further on.
+    """
+    direction = 1 if step > 0 else -1
+    table = None
+    first = start
+    for attempt, pitch in enumerate((abs(step), *RETRY_STEPS)):
+        pitch *= direction
+        label = name if attempt == 0 else f"{name}_retry{attempt}"
+        part, stopped = run_sweep(folder, label, write(first, stop + pitch / 2, pitch), columns, first, stop, pitch)
+        check(part)
+        table = part if table is None else joined(table, part, first)
+        if not stopped:
+            return table
+        first = part["sweep"][-1] - direction * FINE_BEFORE
+    raise BenchError(f"{name}: every retry stopped, the last at {table['sweep'][-1]:g}")
+
+
+def signoff_env(corner=False):
+    """Run folder, kit header and netlist that signoff gives a command bench, and with corner its supply and temperature."""
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"] + (["SIGNOFF_VDD", "SIGNOFF_TEMP"] if corner else [])
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{missing[0]} is not set")
+    env = types.SimpleNamespace(root=pathlib.Path.cwd(), folder=pathlib.Path(os.environ["SIGNOFF_DIR"]),
+                                header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"])
+    if corner:
+        try:
+            env.vdd = float(os.environ["SIGNOFF_VDD"])
+            env.temp = float(os.environ["SIGNOFF_TEMP"])
+        except ValueError as error:
+            raise BenchError(f"the corner's supply or temperature is not a number ({error})") from None
+    return env
+
+
+def report(bench, work):
+    """Runs work, prints the figures it gives and returns the exit code; an error fails the bench.
+
+    A figure that is text is printed as a comment.
+    """
+    try:
+        found = work()
+    except (BenchError, OSError) as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"# {name}: {value}" if isinstance(value, str) else f"{name} = {value:.6g}")
+    return 0

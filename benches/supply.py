@@ -5,7 +5,6 @@ Run by signoff as a command bench with the core in $SIGNOFF_NETLIST. A start-up 
 leads a sweep up to 1.32 V, and a start-up at 1.32 V a sweep down to 1.0 V. Every point must
 be the reference's intended state, and vref must not depend on the direction.
 """
-import os
 import pathlib
 import shutil
 import sys
@@ -13,7 +12,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 from measure import BenchError, intended_state, largest_difference_mv, span_mv  # noqa: E402
-from state import deck, points, read_state, read_table, simulate  # noqa: E402
+from state import deck, points, read_state, read_table, report, signoff_env, simulate  # noqa: E402
 
 STEP_V = 0.01
 # (name, start-up supply, end of the sweep)
@@ -53,30 +52,17 @@ def run(folder, header, netlist, root, name, start_v, stop_v):
     return table
 
 
-def main():
-    root = pathlib.Path.cwd()
-    try:
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"supply: {missing} is not set", file=sys.stderr)
-        return 2
-    try:
-        tables = {name: run(folder, header, netlist, root, name, start_v, stop_v)
-                  for name, start_v, stop_v in SWEEPS}
-        readings = {name: dict(zip(table["sweep"], table["v(vref)"])) for name, table in tables.items()}
-        hysteresis = largest_difference_mv(readings["up"], readings["down"])
-        span = span_mv(tables["down"]["v(vref)"])
-        largest_ab = max(abs(value) for table in tables.values() for value in table["ab_mv"])
-    except (BenchError, OSError) as error:
-        print(f"supply: {error}", file=sys.stderr)
-        return 1
-    print(f"supply_hysteresis_mv = {hysteresis:.4f}")
-    print(f"vref_supply_span_mv = {span:.3f}")
-    print(f"ab_largest_mv = {largest_ab:.3f}")
-    return 0
+def measure():
+    env = signoff_env()
+    tables = {name: run(env.folder, env.header, env.netlist, env.root, name, start_v, stop_v)
+              for name, start_v, stop_v in SWEEPS}
+    readings = {name: dict(zip(table["sweep"], table["v(vref)"])) for name, table in tables.items()}
+    return {
+        "supply_hysteresis_mv": largest_difference_mv(readings["up"], readings["down"]),
+        "vref_supply_span_mv": span_mv(tables["down"]["v(vref)"]),
+        "ab_largest_mv": max(abs(value) for table in tables.values() for value in table["ab_mv"]),
+    }
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(report("supply", measure))

@@ -7,15 +7,13 @@ again, and the sweeps start from that, one upwards and one downwards, so that 30
 covered. Every point must be the reference's intended state.
 """
 import math
-import os
 import pathlib
-import shutil
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 from measure import BenchError, figures, intended_state, interpolate, required, rising_trip  # noqa: E402
-from state import deck, expand, points, read_state, read_table, simulate  # noqa: E402, F401
+from state import covered_sweep, deck, expand, read_state, report, signoff_env, simulate  # noqa: E402, F401
 
 LOW_C = 30.0
 HIGH_C = 90.0
@@ -74,53 +72,40 @@ def handover(folder, header, netlist, root, code, vdd):
                                       "scitrip code-8 trip handover"))
 
 
-def sweep(folder, header, netlist, root, code, start_c, stop_c, step_c, name):
-    params = sweep_params(code, start_c=start_c, stop_c=stop_c, step_c=step_c) + "\n" + \
-        read_state(folder, HANDOVER_FILE)
-    simulate(folder, name, deck(header, netlist, root / "benches/trip_sweep.inc", root, params,
-                                "scitrip code-8 trip sweep"))
-    written = folder / f"{name}.txt"
-    shutil.move(folder / "sweep.txt", written)
-    return read_table(written, COLUMNS, points(start_c, stop_c, abs(step_c)))
+def sweep_deck(folder, header, netlist, root, code):
+    """A function that writes the deck of one temperature sweep from the handover state."""
+    state = read_state(folder, HANDOVER_FILE)
+
+    def write(start_c, stop_c, step_c):
+        params = sweep_params(code, start_c=start_c, stop_c=stop_c, step_c=step_c) + "\n" + state
+        return deck(header, netlist, root / "benches/trip_sweep.inc", root, params, "scitrip code-8 trip sweep")
+    return write
 
 
-def main():
-    root = pathlib.Path.cwd()
-    try:
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        start_c = float(os.environ["SIGNOFF_TEMP"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        print(f"trip: {missing} is not set", file=sys.stderr)
-        return 2
-    try:
-        calibrated = figures(simulate(folder, "calibrate", deck(
-            header, netlist, root / "benches/trip_calibrate.inc", root, title="scitrip code-8 calibration")))
-        code = trim_code(calibrated)
-        handover(folder, header, netlist, root, code, vdd)
-        temps, comps, vrefs = [], [], []
-        for name, stop_c, step_c in sweeps(start_c):
-            if (folder / "sweep.txt").exists():
-                (folder / "sweep.txt").unlink()
-            table = sweep(folder, header, netlist, root, code, start_c, stop_c, step_c, name)
-            check_sweep(table, vdd)
-            temps += table["sweep"]
-            comps += table["v(xdut.comp)"]
-            vrefs += table["v(xdut.vref)"]
-        trip = rising_trip(temps, comps, vdd / 2)
-        vref_at_trip = interpolate(temps, vrefs, trip)
-    except (BenchError, OSError) as error:
-        print(f"trip: {error}", file=sys.stderr)
-        return 1
-    print(f"trim_code = {code}")
-    print(f"trip8_c = {trip:.3f}")
-    print(f"vref_at_trip_v = {vref_at_trip:.5f}")
-    print(f"sweep_low_c = {min(temps):g}")
-    print(f"sweep_high_c = {max(temps):g}")
-    return 0
+def measure():
+    env = signoff_env(corner=True)
+    folder, header, netlist, root, vdd = env.folder, env.header, env.netlist, env.root, env.vdd
+    calibrated = figures(simulate(folder, "calibrate", deck(
+        header, netlist, root / "benches/trip_calibrate.inc", root, title="scitrip code-8 calibration")))
+    code = trim_code(calibrated)
+    handover(folder, header, netlist, root, code, vdd)
+    temps, comps, vrefs = [], [], []
+    write = sweep_deck(folder, header, netlist, root, code)
+    for name, stop_c, step_c in sweeps(env.temp):
+        table = covered_sweep(folder, name, write, COLUMNS, env.temp, stop_c, step_c,
+                              lambda part: check_sweep(part, vdd))
+        temps += table["sweep"]
+        comps += table["v(xdut.comp)"]
+        vrefs += table["v(xdut.vref)"]
+    trip = rising_trip(temps, comps, vdd / 2)
+    return {
+        "trim_code": code,
+        "trip8_c": trip,
+        "vref_at_trip_v": interpolate(temps, vrefs, trip),
+        "sweep_low_c": min(temps),
+        "sweep_high_c": max(temps),
+    }
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(report("trip", measure))

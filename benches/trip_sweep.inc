@@ -30,8 +30,7 @@ cdone done 0 50f
 
 .control
 set num_threads=1
-* a 100 gohm shunt on every node lets the dc solution through the comparator's transition
-option method=gear reltol=1e-4 rshunt=1e11
+option method=gear reltol=1e-4
 * newton only, from the calibration's final state: optran's first argument keeps the newton
 * iteration, its zero step deselects the transient op, so a point that does not converge fails
 option gminsteps=0 srcsteps=0

@@ -229,8 +229,11 @@ Loop probe sign
    instead of 59.7 degrees, and at fast it flipped the computed gain negative and refused a stable
    loop. The ratio is now formed in ``benches/measure.py`` and checked against a toy loop of known
    gain (``tests/cases/loop_toy.sp``). The "Loop phase that rises" note above came from the same
-   error. Without the mirror-gate capacitor the margin falls to 31 degrees at tt, 23 at slow and 44
-   at fast, which the planted compensation fault relies on.
+   error. On that version, without the mirror-gate capacitor the margin fell to 31 degrees at tt,
+   23 at slow and 44 at fast. With the fold zeros and 12 pF at pbf, the same capacitor removed leaves
+   the loop unsettled at the end of the 300 us start-up (ngspice stalls in Q1 at tt and slow, and
+   vref at fast sits 155 mV from the operating point), so the loop bench fails plainly. The planted
+   circuit fault now leaves out the fold zeros' resistors instead, which the fold bench measures.
 
 Sweep handover
    The trip sweep holds done low while the calibration ends with done high. The NAND stacks behind
@@ -239,19 +242,58 @@ Sweep handover
    the sweep. At tt the sweep still stops inside the comparator's transition (53.25 C).
 
 Comparator and reference limit cycle
-   The whole circuit after calibration trips at 54.4 C (slow) and 52.6 C (fast), about 5 C below the
-   core's own tap-against-vref trip (58 C), and the function bench's falling step at tt read the
-   tap 6.2 mV above vref. A run saving tap, ladder top, vref, pbp, pbf, comp and the tree nodes
-   showed the cause: the trim DAC's split node and branch drains follow o1p, and their gate charge
-   moves pbf by 1 mV to 2 mV at each comparator edge. The reference loop then rings for about 30 us
-   at about 3.5 us a period, and near a threshold comp re-triggers on every ring, so the ladder top
-   swung 33 mV peak to peak. The tap tree, cal switch and leakage were ruled out (tap, tree nodes and
-   comparator input agree within 0.1 mV). The flag read right at code 4 earlier in the same run only
-   because its sample fell on a low phase. A mend was run but is not in this version: the DAC takes
-   its own flat bias (one pbf copy into an NMOS mirror and a local PMOS diode) and 2.8 pF on pbf
-   replaces the gate capacitance the loop relied on. With it the function bench gave no flag error
-   at tt, slow and fast and the step margins +26.3 mV and -2.6 mV at tt, offset at slow (3 seeds)
-   0.078 mV to 0.259 mV, phase margin 54.2 and 63.7 degrees at slow and fast, and power 8.39 uW;
-   the DAC step rose to 0.413 mV at fast. Start-up, calibration and the trip were not run with it.
-   The function bench samples the flag once per code and cannot see such a cycle; a count of comp
-   edges per held code would.
+   At tt the function bench's falling code step read the tap 6.2 mV above vref. A run saving tap,
+   ladder top, vref, pbp, pbf, comp and the tree nodes showed the cause: the trim DAC's split node
+   and branch drains follow o1p, and their gate charge moved pbf by 1 mV to 2 mV at each comparator
+   edge. The reference loop then rang for about 30 us at about 3.5 us a period, and near a threshold
+   comp re-triggered on every ring, so the ladder top swung 33 mV peak to peak. The tap tree, cal
+   switch and leakage were ruled out (tap, tree nodes and comparator input agree within 0.1 mV).
+   The DAC now takes its own flat bias: one 4/16 um copy of pbf into a 2/32 um NMOS mirror and a
+   local PMOS diode, and every DAC gate sits on that diode. The mirror-gate capacitor grew from
+   5.4 pF to 8.2 pF to replace the gate capacitance the loop had relied on. With it the function
+   bench gives no flag error at tt and the loop's margin is 57.2, 54.3 and 63.8 degrees (tt, slow,
+   fast). The function bench samples the flag once per code and cannot see such a cycle; a count of
+   comp edges per held code would.
+
+Trip centred 6 C low
+   The whole circuit's trip at slow and fast (54.4 C and 52.6 C) was first put down to the limit
+   cycle above, against core trips of about 58 C taken on an earlier version of the core. The core
+   alone, run again on the version that had the 8:64 pair and the wider cascode diodes, tripped at
+   51.8 C, 53.3 C and 51.0 C (tt, slow, fast) and at 51.0 C, 48.8 C and 55.7 C at the crossings
+   (fast process at 110 C and 1.08 V, resistors high against bipolars low, and the reverse), so the
+   whole circuit was right and the core was off centre. The ladder went from 72.5 to 71.25 units,
+   which centres the spread: 57.6 C, 59.2 C and 56.6 C at tt, slow and fast and 56.6 C and 61.6 C at
+   two crossings (``core_trip`` and ``core_trip8_crossed``). Tap rounding is now up to 0.41 C, at
+   code 15.
+
+Shunt that moved the trip
+   The trip sweep set ``rshunt=1e11`` so that plain Newton got through the comparator's transition.
+   A shunt of 100 Gohm on each of the ladder's 280 nodes bleeds about 1 nA of its 0.35 uA, which
+   put the tap 1.2 mV low and the trip 0.75 C high at tt (58.38 C against 57.63 C without it). The
+   shunt is gone. Where plain Newton stops inside the transition, at a point that moves with the
+   sweep's history, the bench sweeps a window from 0.5 C before the stop to 1.5 C after it from the
+   same starting state, in 0.01 C steps and then, if those stop as well, in 0.05 C steps, which
+   jump the point. At resistors high against bipolars low the core sweep stopped at 54.53 C with
+   0.01 C and 0.002 C steps and went through with 0.05 C steps.
+
+Fold loops under the main loop
+   The collector folds are local loops with a DC gain near 18 (25 dB). Opened on their own, with
+   the main loop held open at pbf for ac only, the Q1 fold read 23.8, 30.2 and 16.7 degrees at tt,
+   slow and fast. Its second pole is the PTAT gate pbp, which carries six 4/16 um gates fed by one
+   diode (150 kHz to 200 kHz). Four times the capacitance on nodes A and B gave 48.7 degrees at tt
+   but cost the main loop 20 degrees, and 12 pF on A and B with 15 pF on pbf started too slowly at
+   slow (144 us against 100 us). Six rppd units in series with the capacitor on node A and on Q2's
+   base node put a zero under the pbp pole: 67.2 and 69.3 degrees at tt. With the main loop closed
+   the Q1 fold reads a DC return ratio of -3.08, because without that fold the main loop alone is
+   positive feedback, so no margin can be read that way.
+
+Main loop gain margin
+   With the fold zeros the main loop read 57.9 degrees of phase margin at tt but only 8.7 dB of gain
+   margin, with the phase through -180 degrees at 83 kHz, three times its crossover: node A's
+   capacitor now sits behind 120 kohm and its pole came down near the crossover.
+
+Saturation margin at 110 C, third attempt
+   With the fold outputs' cascodes removed (diode stacks kept, so the PMOS copies still see their
+   diodes' drain voltage), the worst device at ff, 110 C, 1.08 V was the OTA tail at -18.4 mV, and
+   the code-8 trip moved from 57.6 C to 71.4 C at tt because the outputs no longer saw their
+   diodes' drain voltage. Not kept; the row stays listed with its three attempts.

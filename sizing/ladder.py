@@ -14,8 +14,8 @@ UNIT_L = "40u"
 
 R0_UNITS = 8
 R1_UNITS = 72
-R3_UNITS = 63
-LADDER_UNITS = 72.5
+R3_UNITS = 63.375
+LADDER_UNITS = 71.625
 CODES = 16
 QUANTUM = 8
 
@@ -86,8 +86,8 @@ def build():
     net.lines.append(f"* r1a and r1b, {R1_UNITS} units each, ctat share of the flat current")
     net.series("na", "vss", R1_UNITS, "r1a")
     net.series("nb", "vss", R1_UNITS, "r1b")
-    net.lines.append(f"* r3, {R3_UNITS} units, turns half the flat current into vref")
-    net.series("vref", "vss", R3_UNITS, "r3")
+    net.lines.append(f"* r3, {R3_UNITS:g} units, turns half the flat current into vref")
+    net.segment("vref", "vss", round(R3_UNITS * QUANTUM), "r3")
     net.lines.append(f"* ladder, {LADDER_UNITS} units, taps on eighths of a unit")
     heights = taps + [0]
     for code in range(CODES):

@@ -101,3 +101,135 @@ def test_read_state_takes_a_named_file(tmp_path):
         state.read_state(tmp_path, "handover.ic")
     (tmp_path / "handover.ic").write_text(".ic v(done) = 4.8e-09\n")
     assert state.read_state(tmp_path, "handover.ic") == ".nodeset v(done)=4.8e-09"
+
+
+COLUMNS = ("v(xdut.comp)", "v(xdut.vref)", "v(xdut.tap)", "v(xdut.xcore.t0)", "v(vdd)")
+
+
+def sweep_file(path, temps, comps=None):
+    comps = comps or [0.0] * len(temps)
+    lines = [" temp-sweep " + " ".join(COLUMNS)]
+    for temp, comp in zip(temps, comps):
+        lines.append(f" {temp:.6e} {comp:.6e} 4.7e-01 4.6e-01 5.5e-01 1.2e+00")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_partial_table_reads_the_points_before_the_stop(tmp_path):
+    table = state.partial_table(sweep_file(tmp_path / "s.txt", [27.0, 27.25, 27.5]), COLUMNS, 27.0, 0.25)
+    assert table["sweep"] == [27.0, 27.25, 27.5]
+    down = state.partial_table(sweep_file(tmp_path / "d.txt", [110.0, 109.75]), COLUMNS, 110.0, -0.25)
+    assert down["sweep"] == [110.0, 109.75]
+
+
+@pytest.mark.parametrize("temps", [[27.0, 27.5, 27.75], [27.0, 26.75], [27.0]])
+def test_partial_table_refuses_points_off_the_grid_or_too_few(tmp_path, temps):
+    with pytest.raises(BenchError):
+        state.partial_table(sweep_file(tmp_path / "s.txt", temps), COLUMNS, 27.0, 0.25)
+
+
+def test_partial_table_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(BenchError):
+        state.partial_table(tmp_path / "none.txt", COLUMNS, 27.0, 0.25)
+    garbled = tmp_path / "g.txt"
+    garbled.write_text(" temp-sweep " + " ".join(COLUMNS) + "\n 27 x 1 1 1 1\n 27.25 y 1 1 1 1\n")
+    with pytest.raises(BenchError):
+        state.partial_table(garbled, COLUMNS, 27.0, 0.25)
+
+
+def test_only_the_solver_stop_counts_as_a_stop():
+    stop = ["Error: The operating point could not be simulated successfully.",
+            "doAnalyses: Too many iterations without convergence", "dc simulation(s) aborted"]
+    assert state.stopped_only(stop)
+    assert not state.stopped_only(stop + ["Warning: vc3: has no value, DC 0 assumed"])
+    assert not state.stopped_only([])
+
+
+def test_joined_keeps_the_first_sweep_before_the_window_in_both_directions():
+    up = {"sweep": [50.0, 50.25, 50.5, 50.75], "v": [1, 2, 3, 4]}
+    fine = {"sweep": [50.25, 50.26, 50.27], "v": [20, 21, 22]}
+    assert state.joined(up, fine, 50.25) == {"sweep": [50.0, 50.25, 50.26, 50.27], "v": [1, 20, 21, 22]}
+    down = {"sweep": [60.0, 59.75, 59.5], "v": [1, 2, 3]}
+    window = {"sweep": [59.75, 59.74], "v": [20, 21]}
+    assert state.joined(down, window, 59.75) == {"sweep": [60.0, 59.75, 59.74], "v": [1, 20, 21]}
+
+
+def grid(start, stop, step):
+    count = round((stop - start) / step) + 1
+    return [round(start + index * step, 6) for index in range(count)]
+
+
+def test_covered_sweep_goes_on_past_a_stop_with_finer_steps(monkeypatch):
+    calls = []
+
+    def fake(folder, name, text, columns, start, stop, step):
+        calls.append((name, start, stop, step))
+        values = grid(start, stop, step)
+        if name == "up":
+            values = grid(50.0, 52.5, 0.25)
+        return {"sweep": values, "v": values}, name == "up"
+
+    monkeypatch.setattr(state, "run_sweep", fake)
+    table = state.covered_sweep("run", "up", lambda *sweep: "", ("v",), 50.0, 60.0, 0.25, lambda part: None)
+    assert calls[1] == ("up_retry1", 52.0, 60.0, 0.05)
+    assert len(calls) == 2
+    assert table["sweep"] == grid(50.0, 51.75, 0.25) + grid(52.0, 60.0, 0.05)
+
+
+def test_covered_sweep_retries_downwards_and_fails_when_every_retry_stops(monkeypatch):
+    calls = []
+
+    def fake(folder, name, text, columns, start, stop, step):
+        calls.append((name, start, step))
+        values = grid(start, stop, step)[:20]
+        return {"sweep": values, "v": values}, True
+
+    monkeypatch.setattr(state, "run_sweep", fake)
+    with pytest.raises(BenchError):
+        state.covered_sweep("run", "down", lambda *sweep: "", ("v",), 110.0, 30.0, -0.25, lambda part: None)
+    assert [name for name, start, step in calls] == ["down", "down_retry1", "down_retry2"]
+    assert calls[1][1:] == (pytest.approx(105.75), pytest.approx(-0.05))
+    assert calls[2][2] == pytest.approx(-0.01)
+
+
+def test_covered_sweep_pads_each_deck_by_half_a_step(monkeypatch):
+    written = []
+    monkeypatch.setattr(state, "run_sweep", lambda folder, name, text, columns, start, stop, step: (
+        {"sweep": grid(start, stop, step), "v": grid(start, stop, step)}, False))
+    state.covered_sweep("run", "up", lambda *sweep: written.append(sweep) or "", ("v",), 54.0, 56.0, 0.05,
+                        lambda part: None)
+    assert written == [(54.0, pytest.approx(56.025), 0.05)]
+
+
+def set_env(monkeypatch, **values):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    for name, value in values.items():
+        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", value)
+
+
+def test_signoff_env_reads_the_corner(monkeypatch, tmp_path):
+    set_env(monkeypatch, dir=str(tmp_path), header="h.spice", netlist="n.spice", vdd="1.08", temp="110")
+    env = state.signoff_env(corner=True)
+    assert (env.folder, env.header, env.netlist, env.vdd, env.temp) == (tmp_path, "h.spice", "n.spice", 1.08, 110.0)
+
+
+@pytest.mark.parametrize("values", [
+    {"dir": "run", "header": "h.spice"},
+    {"dir": "run", "header": "h.spice", "netlist": "n.spice", "vdd": "1.2"},
+    {"dir": "run", "header": "h.spice", "netlist": "n.spice", "vdd": "1,2", "temp": "27"},
+])
+def test_signoff_env_missing_or_garbled_fails(monkeypatch, values):
+    set_env(monkeypatch, **values)
+    with pytest.raises(BenchError):
+        state.signoff_env(corner=True)
+
+
+def test_report_prints_figures_and_fails_on_an_error(capsys):
+    assert state.report("bench", lambda: {"trip8_c": 58.25, "smallest margin at": "xref.xmo1c"}) == 0
+    assert capsys.readouterr().out.splitlines() == ["trip8_c = 58.25", "# smallest margin at: xref.xmo1c"]
+
+    def broken():
+        raise BenchError("no sweep")
+    assert state.report("bench", broken) == 1
+    assert "bench: no sweep" in capsys.readouterr().err

@@ -41,3 +41,4 @@ def test_deck_orders_header_cells_and_body(tmp_path):
     lines = text.splitlines()
     assert lines[1:5] == [".include head.spice", ".include cells.spice", ".param trim_code=5", "vdd vdd 0 1.2"]
     assert lines[-1] == ".end"
+

@@ -1,0 +1,14 @@
+scitrip core, en held low through a 10 ms supply ramp and raised 1 ms after it
+
+.param tramp=10m ten=11m
+.include $ROOT/benches/ramp.inc
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4 itl4=500
+save vdd vref ready
+* the core is off until en rises, so a 100 ns cap costs little; the kick that follows needs it
+tran 1u 11.3m 0 100n
+wrdata ramp.dat v(vdd) v(vref) v(ready)
+.endc
+.end

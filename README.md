@@ -23,12 +23,15 @@ SystemVerilog. It runs from 1.08 V to 1.32 V over 0 C to 110 C with a 100 kHz cl
 
 ## Results
 
-Figures from the schematic, with estimated wire loads, as printed by `make test` on a clean clone
-(`.ci/run`, 2026-12-23), which runs `signoff run` on each configuration. The resistor array and the
-tap tree are drawn and extracted (`signoff/core.toml`); no row of the detector is judged on an
-extracted netlist yet, and nothing here comes from a model.
+Every figure below was printed by the `signoff run` of its configuration (scitrip, crossings, core)
+inside `make test` on a clean clone (`.ci/run`), and the table was written from those runs by
+`make results-doc`. The last column says whether a figure comes from the schematic (with estimated
+wire loads) or from an extracted layout; the resistor array and tap tree are the only drawn parts,
+and nothing here comes from a model yet. A range is the least and greatest figure over the
+mismatch seeds. A limit marked stretch gates nothing.
 
-RESULTS_TABLE
+<!-- results: written by doc/results.py from build/signoff/*/spec/values.csv -->
+<!-- end of results -->
 
 Rows not yet met or not yet built are listed, with their reasons, in `signoff/pending`.
 
