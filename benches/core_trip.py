@@ -10,7 +10,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from measure import BenchError, crossings, interpolate, intended_state  # noqa: E402
+from measure import BenchError, check_states, crossings, interpolate  # noqa: E402
 from state import covered_sweep, deck, read_state, report, signoff_env, simulate  # noqa: E402
 
 STEP_C = 0.5
@@ -34,14 +34,7 @@ def tap_trip(temps_c, above_mv):
 
 
 def check_sweep(table, supply):
-    """Every point of the sweep must be the reference's intended state, at the corner's supply."""
-    for temp, vref, ptat, vdd in zip(table["sweep"], table["v(vref)"], table["ptat_ua"], table["v(vdd)"]):
-        if abs(vdd - supply) > 1e-6:
-            raise BenchError(f"vdd reads {vdd:.4f} V at {temp:g} C, {supply:g} V was set")
-        try:
-            intended_state(vref, ptat_ua=ptat)
-        except BenchError as error:
-            raise BenchError(f"at {temp:g} C: {error}") from None
+    check_states(table, "v(vref)", supply=supply, ptat="ptat_ua")
 
 
 def measure():

@@ -102,6 +102,26 @@ def intended_state(vref_v, ptat_ua=None, ladder_top_v=None):
         inside("ladder top", ladder_top_v, LADDER_TOP_RANGE_V, "V")
 
 
+def check_states(table, vref, supply=None, ptat=None, top=None, unit="C"):
+    """Every point of a dc sweep must be the reference's intended state at its supply.
+
+    vref, ptat and top name the table's columns; supply is the set supply, or None where the sweep
+    itself sets it. A point is named by the sweep value in unit.
+    """
+    columns = [table["sweep"], table[vref], table["v(vdd)"],
+               table[ptat] if ptat else [None] * len(table["sweep"]),
+               table[top] if top else [None] * len(table["sweep"])]
+    for point, reading, vdd, current, ladder in zip(*columns):
+        expected = point if supply is None else supply
+        where = f"{point:.3f} V" if unit == "V" else f"{point:g} {unit}"
+        if abs(vdd - expected) > 1e-6:
+            raise BenchError(f"vdd reads {vdd:.4f} V at {where}, {expected:g} V was set")
+        try:
+            intended_state(reading, ptat_ua=current, ladder_top_v=ladder)
+        except BenchError as error:
+            raise BenchError(f"at {where}: {error}") from None
+
+
 def crossings(xs, ys, level):
     """Where ys crosses level, in the order of xs: (x, True for upward) for each crossing."""
     if len(xs) != len(ys) or len(xs) < 2:

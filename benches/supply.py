@@ -11,7 +11,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from measure import BenchError, intended_state, largest_difference_mv, span_mv  # noqa: E402
+from measure import check_states, largest_difference_mv, span_mv  # noqa: E402
 from state import deck, points, read_state, read_table, report, signoff_env, simulate  # noqa: E402
 
 STEP_V = 0.01
@@ -21,13 +21,7 @@ COLUMNS = ("v(vref)", "ptat_ua", "ab_mv", "v(vdd)")
 
 
 def check_sweep(table):
-    for supply, vref, ptat, vdd in zip(table["sweep"], table["v(vref)"], table["ptat_ua"], table["v(vdd)"]):
-        if abs(vdd - supply) > 1e-6:
-            raise BenchError(f"vdd reads {vdd:.4f} V where {supply:.4f} V was set")
-        try:
-            intended_state(vref, ptat_ua=ptat)
-        except BenchError as error:
-            raise BenchError(f"at {supply:.3f} V: {error}") from None
+    check_states(table, "v(vref)", ptat="ptat_ua", unit="V")
 
 
 def run(folder, header, netlist, root, name, start_v, stop_v):

@@ -12,7 +12,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from measure import BenchError, figures, intended_state, interpolate, required, rising_trip  # noqa: E402
+from measure import BenchError, check_states, figures, interpolate, required, rising_trip  # noqa: E402
 from state import covered_sweep, deck, expand, read_state, report, signoff_env, simulate  # noqa: E402, F401
 
 LOW_C = 30.0
@@ -42,15 +42,7 @@ def sweeps(start_c, low_c=LOW_C, high_c=HIGH_C, step_c=STEP_C):
 
 
 def check_sweep(table, vdd):
-    """Every point of a temperature sweep must be the reference's intended state, at the corner's supply."""
-    for temp, vref, top, supply in zip(table["sweep"], table["v(xdut.vref)"], table["v(xdut.xcore.t0)"],
-                                       table["v(vdd)"]):
-        if abs(supply - vdd) > 1e-3:
-            raise BenchError(f"vdd reads {supply:.4f} V at {temp:g} C, {vdd:g} V expected")
-        try:
-            intended_state(vref, ladder_top_v=top)
-        except BenchError as error:
-            raise BenchError(f"at {temp:g} C: {error}") from None
+    check_states(table, "v(xdut.vref)", supply=vdd, top="v(xdut.xcore.t0)")
 
 
 def sweep_params(code, handover=False, start_c=0.0, stop_c=0.0, step_c=1.0, vdd=1.2):

@@ -336,3 +336,14 @@ def test_span_known_answer_and_empty():
     assert measure.span_mv([0.4710, 0.4705, 0.4712]) == pytest.approx(0.7)
     with pytest.raises(measure.BenchError):
         measure.span_mv([])
+
+
+def test_check_states_names_the_point_and_refuses_a_lost_supply_or_state():
+    table = {"sweep": [1.08, 1.2], "v(vref)": [0.47, 0.471], "ptat_ua": [0.33, 0.34], "v(vdd)": [1.08, 1.2]}
+    measure.check_states(table, "v(vref)", ptat="ptat_ua", unit="V")
+    with pytest.raises(measure.BenchError, match="1.200 V"):
+        measure.check_states({**table, "ptat_ua": [0.33, 3.3]}, "v(vref)", ptat="ptat_ua", unit="V")
+    with pytest.raises(measure.BenchError, match="vdd reads"):
+        measure.check_states(table, "v(vref)", supply=1.2, ptat="ptat_ua")
+    with pytest.raises(KeyError):
+        measure.check_states(table, "v(vref)", top="v(t0)")
