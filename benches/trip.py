@@ -45,6 +45,11 @@ def check_sweep(table, vdd):
     check_states(table, "v(xdut.vref)", supply=vdd, top="v(xdut.xcore.t0)")
 
 
+def residual_at(temps, taps, vrefs, trip_c):
+    """Tap minus vref where the comparator trips, in mV: the offset that calibration left."""
+    return interpolate(temps, [tap - vref for tap, vref in zip(taps, vrefs)], trip_c) * 1e3
+
+
 def sweep_params(code, handover=False, start_c=0.0, stop_c=0.0, step_c=1.0, vdd=1.2):
     return "\n".join([
         f".param trim_code={code}",
@@ -81,7 +86,7 @@ def measure():
         header, netlist, root / "benches/trip_calibrate.inc", root, title="scitrip code-8 calibration")))
     code = trim_code(calibrated)
     handover(folder, header, netlist, root, code, vdd)
-    temps, comps, vrefs = [], [], []
+    temps, comps, vrefs, taps = [], [], [], []
     write = sweep_deck(folder, header, netlist, root, code)
     for name, stop_c, step_c in sweeps(env.temp):
         table = covered_sweep(folder, name, write, COLUMNS, env.temp, stop_c, step_c,
@@ -89,11 +94,15 @@ def measure():
         temps += table["sweep"]
         comps += table["v(xdut.comp)"]
         vrefs += table["v(xdut.vref)"]
+        taps += table["v(xdut.tap)"]
     trip = rising_trip(temps, comps, vdd / 2)
+    residual_mv = residual_at(temps, taps, vrefs, trip)
     return {
         "trim_code": code,
         "trip8_c": trip,
         "vref_at_trip_v": interpolate(temps, vrefs, trip),
+        "residual_signed_mv": residual_mv,
+        "residual_at_trip_mv": abs(residual_mv),
         "sweep_low_c": min(temps),
         "sweep_high_c": max(temps),
     }

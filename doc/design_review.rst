@@ -210,14 +210,19 @@ R4: trip spread before layout
    * - Severity
      - high
    * - Fix
-     - R3 is 63 units and the ladder 72.5 units, centring the core between its extremes.
+     - The core is centred between the extremes of its corners and crossings. After the 8:64 pair
+       and the cascoded folds it sat 6 C low (51.8 C, 53.3 C and 51.0 C at tt, slow and fast, and
+       48.8 C to 55.7 C at the crossings); R3 is now 63.375 units and the ladder 71.625 units,
+       which also keeps the tap rounding under 0.24 C. The whole-circuit trip sweep had been biased
+       0.75 C high by a 100 Gohm shunt on every node, which is gone (design notes).
    * - Test or run
-     - ``core_trip`` (row ``core_trip8``, 54 C to 62 C): design-time sweeps from the start-up
-       state gave 58.2 C (tt), 58.0 C (slow), 57.7 C (fast), 57.4 C (ff, 110 C, 1.08 V),
-       55.3 C (resistors wcs, bipolars bcs) and 62.0 C (the reverse). ``trip`` gives the
-       whole circuit after calibration, which still misses: 54.4 C at slow, 52.6 C at fast and no
-       figure at tt, because a limit cycle between the comparator and the reference moves it
-       (design notes, listed with the trip8 row).
+     - ``core_trip`` (row ``core_trip8``, 54 C to 62 C, at tt, slow and fast) and the same bench at
+       the crossings in ``signoff/crossings.toml`` (row ``core_trip8_crossed``). Design-time runs
+       with 71.25 ladder units gave 57.6 C, 59.2 C and 56.6 C at tt, slow and fast, 56.6 C at ff,
+       110 C, 1.08 V, 54.5 C with resistors wcs against bipolars bcs and 61.6 C the other way round;
+       the final unit counts move these by about +0.2 C. ``trip`` (row ``trip8``) gives the whole
+       circuit after calibration, 57.6 C at tt in a design-time run, and ``residual_at_trip`` the
+       offset left by the calibration at the corner's temperature, read at the trip.
 
 R5: DC solutions in the wrong state
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -7,7 +7,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
 
+import capacitors  # noqa: E402
 import core  # noqa: E402
+import reference  # noqa: E402
 
 FAULT = ROOT / "tests" / "faults" / "layout_ladder_open.patch"
 
@@ -106,3 +108,84 @@ def test_fault_patch_applies_and_says_what_it_is():
     result = subprocess.run(["patch", "-p1", "--dry-run", "--silent", "-i", str(FAULT)],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+def transistors(path, prefix="", ports=None):
+    """{name: (drain, gate, source)} of the MOS lines in a netlist, ota nets renamed as in the reference."""
+    found = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) > 5 and words[5].startswith("sg13_lv_"):
+            found[prefix + words[0]] = tuple((ports or {}).get(net, net) for net in words[1:4])
+    return found
+
+
+def test_tables_hold_every_transistor_of_the_netlists():
+    wanted = transistors(ROOT / "analog" / "reference.sp")
+    wanted.update(transistors(ROOT / "analog" / "ota.sp", ports={"inp": "nb", "inm": "na", "out": "vgo"}))
+    drawn = {name: (drain, gate, "vdd") for name, (drain, gate) in reference.PMOS_UNITS.items() if name != "dummy"}
+    drawn.update({name: (drain, gate, source) for name, _, drain, gate, source in reference.NMOS_ROW})
+    drawn["xmpd"] = ("pbf", "en", "vdd")
+    for name, left, gate, right in reference.PMOS_LOADS + reference.PAIR:
+        drawn[name] = (left, gate, right)
+    assert drawn.keys() == wanted.keys()
+    for name, (drain, gate, source) in wanted.items():
+        assert drawn[name][1] == gate, name
+        assert {drawn[name][0], drawn[name][2]} == {drain, source}, name
+
+
+def test_every_drawn_net_has_a_track():
+    nets = set(reference.PORTS)
+    for drain, gate in reference.PMOS_UNITS.values():
+        nets |= {drain, gate}
+    for _, _, *terminals in reference.NMOS_ROW:
+        nets |= set(terminals)
+    for _, *terminals in reference.PMOS_LOADS + reference.PAIR:
+        nets |= set(terminals)
+    for start, end in reference.STRINGS:
+        nets |= {start, end}
+    nets |= {net for _, top, bottom, _, _ in capacitors.capacitors() for net in (top, bottom)}
+    assert nets <= set(reference.NETS)
+    assert len(set(reference.NETS)) == len(reference.NETS)
+
+
+def test_matched_pmos_row_mirrors_about_its_centre():
+    row = reference.PMOS_ROW
+    assert row[0] == row[-1] == "dummy"
+    assert sorted(row[1:-1]) == sorted(name for name in reference.PMOS_UNITS if name != "dummy")
+    for left, right in zip(row, reversed(row)):
+        assert left.rstrip("12") == right.rstrip("12") or {left, right} == {"xmr", "xml"}
+
+
+def test_bipolar_units_share_one_centroid():
+    places = reference.Q1_PLACES
+    assert len(places) == 8
+    assert reference.NPN_ROWS * reference.NPN_COLUMNS - len(places) == 64
+    centre = ((reference.NPN_ROWS - 1) / 2, (reference.NPN_COLUMNS - 1) / 2)
+    assert sum(row for row, _ in places) / len(places) == centre[0]
+    assert sum(column for _, column in places) / len(places) == centre[1]
+
+
+def test_capacitors_over_the_largest_mim_are_split_into_equal_squares():
+    netlist = "xcg vdd pbf cap_cmim w=90u l=90u  ; comment\nxcr vref vss cap_cmim w=30u l=30u\n"
+    assert capacitors.capacitors(netlist) == [("xcg", "vdd", "pbf", 45.0, 2), ("xcr", "vref", "vss", 30.0, 1)]
+    for *_, side, count in capacitors.capacitors():
+        assert side * side <= capacitors.LARGEST_SIDE ** 2
+
+
+def test_capacitor_that_is_not_square_is_refused():
+    with pytest.raises(ValueError):
+        capacitors.capacitors("xc a b cap_cmim w=40u l=20u\n")
+
+
+def test_stubs_of_two_nets_too_close_are_refused():
+    reference.check_clearance([(0.0, "na", 0), (0.6, "nb", 0), (0.9, "nb", 0)], 0.5)
+    with pytest.raises(core.LayoutError):
+        reference.check_clearance([(0.0, "na", 0), (0.4, "nb", 0)], 0.5)
+
+
+def test_free_spot_keeps_clear_of_taken_places():
+    assert reference.free_spot(1.0, 5.0, [1.2, 1.7]) == 2.3
+    assert reference.free_spot(1.0, 5.0, []) == 1.0
+    with pytest.raises(core.LayoutError):
+        reference.free_spot(1.0, 1.5, [1.2])

@@ -42,3 +42,13 @@ def test_deck_orders_header_cells_and_body(tmp_path):
     assert lines[1:5] == [".include head.spice", ".include cells.spice", ".param trim_code=5", "vdd vdd 0 1.2"]
     assert lines[-1] == ".end"
 
+
+
+def test_residual_at_the_trip_known_answer_and_sign():
+    temps = [57.0, 57.25, 57.5, 57.75]
+    vrefs = [0.4700] * 4
+    taps = [0.4690, 0.4694, 0.4698, 0.4702]
+    assert trip.residual_at(temps, taps, vrefs, 57.5) == pytest.approx(-0.2, abs=1e-9)
+    assert trip.residual_at(temps, [2 * 0.47 - tap for tap in taps], vrefs, 57.5) == pytest.approx(0.2, abs=1e-9)
+    with pytest.raises(BenchError):
+        trip.residual_at(temps, taps, vrefs, 60.0)

@@ -51,9 +51,16 @@ Rows not yet met or not yet built are listed, with their reasons, in `signoff/pe
 The reference is a Banba cell. The OTA holds node A (Q1 with R1a) and node B (R0 and Q2 with R1b)
 at one voltage, so each bipolar carries (kT/q) ln 8 / R0. Q1 and Q2 are fed from PMOS collector
 diodes, and cascoded NMOS mirrors return each collector current to its own node. The PTAT current
-is copied from the Q1 collector diode (pbp) into the ladder and the comparator's tail, and the flat
-branch current (pbf) feeds the trim DAC. Tap n sits at 283.15 / (283.15 + 6 n) of the ladder, so
-it crosses vref at 10 C + 6 C x n.
+is copied from the Q1 collector diode (pbp) into the ladder and into the comparator's own bias
+branch, and one copy of the flat branch current (pbf) feeds the trim DAC's own bias, so that no
+switching edge reaches the reference's gates. Tap n sits at 283.15 / (283.15 + 6 n) of the ladder,
+so it crosses vref at 10 C + 6 C x n.
+
+The main loop's dominant pole is 12 pF at the mirror gate. Each collector fold is a local loop with
+a gain near 18 whose second pole is the PTAT gate, so the capacitors on node A and on Q2's base node
+sit behind six rppd units, which put a zero under that pole. The ``loop`` bench reads the main loop
+as the specification's row asks, and the ``fold_loop`` bench opens each fold in its own copy of the
+netlist and reads phase and gain margins of all three loops.
 
 At power-up the start-up compares a copy of the PTAT current with a window whose edges come from
 its own reference, a current from vdd through rhigh. Below the low edge it kicks the mirror gate,
@@ -73,12 +80,12 @@ done a comp-switched current lowers the falling threshold by about 1 mV.
 |---|---|
 | analog/ | one SPICE subcircuit a block: ota, reference, startup, ladder (written by sizing/ladder.py), tap_tree, core, comparator, trim_dac, interface, scitrip |
 | rtl/ | cal_engine.sv and its d_cosim wrapper |
-| benches/ | ngspice decks and the trip bench's script; benches/block/ holds block-level decks whose biases come from kit diodes fed by current sources, and which judge no row |
+| benches/ | ngspice decks and the command benches' scripts (state.py holds the start-up-then-Newton machinery they share); benches/block/ holds block-level decks whose biases come from kit diodes fed by current sources, and which judge no row |
 | sizing/ | gm/ID sweep deck and sizing scripts, the ladder generator |
 | signoff/ | scitrip.toml (the specification's rows and the project's own), crossings.toml (supply ramps, supply steps and operating points at the corners and crossings), core.toml (the drawn resistor array and tap tree), the locked limits and the pending list |
 | tests/ | unit tests of the measurement and sizing code; tests/cases/ holds the project's own test inputs |
-| layout/ | the layout scripts of the resistor array and the tap tree (`make layout`, `make layout-png`) |
-| doc/ | design review table, design notes, the operating-point tables (written by doc/operating_points.py) and layout pictures |
+| layout/ | the layout scripts of the resistor array, the tap tree and the reference with its OTA (`make layout`, `make layout-png`) |
+| doc/ | design review table, design notes, the changes to the plan after the second circuit, the operating-point tables (written by doc/operating_points.py), the README's results table (written by doc/results.py) and layout pictures |
 
 ## Use
 
