@@ -9,6 +9,7 @@ PYCELLS = os.path.join(TECH, "python")
 sys.path[:0] = [PYCELLS, os.path.join(PYCELLS, "pycell4klayout-api", "source", "python")]
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "sizing"))
 
+import capacitors  # noqa: E402
 import klayout.db as db  # noqa: E402
 import ladder as sizing  # noqa: E402
 
@@ -22,6 +23,20 @@ DEVICES = [
     ("ptap_pad", "ptap1", {"w": "1u", "l": "1u"}),
     ("ntap_pad", "ntap1", {"w": "1u", "l": "1u"}),
 ]
+
+# reference and its ota, sizes as in analog/reference.sp and analog/ota.sp
+DEVICES += [
+    ("pmos_unit", "pmos", {"w": "4u", "l": "16u", "ng": "1"}),
+    ("pmos_load", "pmos", {"w": "4u", "l": "32u", "ng": "1"}),
+    ("pmos_powerdown", "pmos", {"w": "0.3u", "l": "0.5u", "ng": "1"}),
+    ("nmos_pair", "nmos", {"w": "4u", "l": "64u", "ng": "1"}),
+    ("nmos_cascode", "nmos", {"w": "4u", "l": "16u", "ng": "1"}),
+    ("nmos_tail", "nmos", {"w": "2u", "l": "16u", "ng": "1"}),
+    ("nmos_fold", "nmos", {"w": "1u", "l": "16u", "ng": "1"}),
+    ("ntap_strip", "ntap1", {"w": "1u", "l": "20u"}),
+]
+DEVICES += [(capacitors.unit_name(side), "cmim", {"w": f"{side:g}u", "l": f"{side:g}u"})
+            for side in sorted({side for *_, side, _ in capacitors.capacitors()})]
 
 
 def devices(path):
