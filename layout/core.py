@@ -445,24 +445,33 @@ def draw_tap_tree(devices):
     return cell
 
 
+def read_devices(path):
+    """The kit's device cells that kit.py wrote, by name."""
+    return {cell.name: cell for cell in gdstk.read_gds(path).cells}
+
+
+def write_cells(cells, folder):
+    """One GDS a cell, named after it, with the device cells it uses."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for cell in cells:
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(cell, *cell.dependencies(True))
+        library.write_gds(folder / f"{cell.name}.gds")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("devices", help="GDS of the kit's device cells, from kit.py devices")
     parser.add_argument("out", help="folder for ladder.gds and tap_tree.gds")
     args = parser.parse_args(argv)
 
-    kit = gdstk.read_gds(args.devices)
-    devices = {cell.name: cell for cell in kit.cells}
-    out = pathlib.Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
+    devices = read_devices(args.devices)
     try:
         drawn = [draw_ladder(devices), draw_tap_tree(devices)]
     except (LayoutError, KeyError) as error:
         sys.exit(f"layout: {error}")
-    for cell in drawn:
-        library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(cell, *cell.dependencies(True))
-        library.write_gds(out / f"{cell.name}.gds")
+    write_cells(drawn, args.out)
     return 0
 
 

@@ -3,12 +3,11 @@
 import argparse
 import math
 import os
-import pathlib
 import sys
 
 from capacitors import capacitors, unit_name
 from core import (ACTIV, CONT, EXTBLOCK, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, VIA1, VIA2,
-                  LayoutError, box, cut, gdstk, pin, shapes)
+                  LayoutError, box, cut, gdstk, pin, read_devices, shapes, write_cells)
 
 VIA3 = (49, 0)
 METAL4 = (50, 0)
@@ -513,21 +512,15 @@ def main(argv=None):
     parser.add_argument("out", help="folder for reference.gds")
     args = parser.parse_args(argv)
 
-    kit = gdstk.read_gds(args.devices)
-    devices = {cell.name: cell for cell in kit.cells}
-    fixed = gdstk.read_gds(FIXED_CELLS)
-    npn = next((cell for cell in fixed.cells if cell.name == "npn13G2"), None)
+    devices = read_devices(args.devices)
+    npn = read_devices(FIXED_CELLS).get("npn13G2")
     if npn is None:
         sys.exit(f"layout: {FIXED_CELLS} has no npn13G2")
-    out = pathlib.Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
     try:
         cell = draw_reference(devices, npn)
     except (LayoutError, KeyError) as error:
         sys.exit(f"layout: {error}")
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(cell, *cell.dependencies(True))
-    library.write_gds(out / f"{cell.name}.gds")
+    write_cells([cell], args.out)
     return 0
 
 

@@ -27,7 +27,7 @@ Every figure below was printed by the `signoff run` of its configuration (scitri
 inside `make test` on a clean clone (`.ci/run`), and the table was written from those runs by
 `make results-doc`. The last column says whether a figure comes from the schematic (with estimated
 wire loads) or from an extracted layout. The resistor array, the tap tree and the reference with
-its OTA are drawn (``doc/layout_*.png``); only the array and tree are judged extracted so far, and
+its OTA are drawn (`doc/layout_*.png`); only the array and tree are judged extracted so far, and
 nothing here comes from a model yet. A range is the least and greatest figure over the
 mismatch seeds. A limit marked stretch gates nothing.
 
