@@ -31,7 +31,7 @@ tables:
 ladder:
 	python3 sizing/ladder.py --out analog/ladder.sp
 
-# drawn resistor array, tap tree and reference, placed from the kit's PCells, never committed
+# drawn resistor array, tap tree, reference and start-up, placed from the kit's PCells, never committed
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 GDS_DIR := build/gds
 DEVICES_GDS := build/layout/devices.gds
@@ -42,10 +42,11 @@ layout: deps
 	$(KLAYOUT_PYTHON) layout/kit.py devices $(DEVICES_GDS)
 	python3 layout/core.py $(DEVICES_GDS) $(GDS_DIR)
 	python3 layout/reference.py $(DEVICES_GDS) $(GDS_DIR)
+	python3 layout/startup.py $(DEVICES_GDS) $(GDS_DIR)
 
 .PHONY: layout-png
 layout-png: layout
-	for cell in ladder tap_tree reference; do \
+	for cell in ladder tap_tree reference startup; do \
 		$(KLAYOUT_PYTHON) layout/kit.py picture $(GDS_DIR)/$$cell.gds doc/layout_$$cell.png || exit 1; done
 
 # operating-point tables of the reference and ota, from the last run of signoff/crossings.toml

@@ -211,7 +211,8 @@ Kick cycling at low supply
    On a 10 ms ramp at tt the run stops in Q1 at 4.48 ms, with vdd at 0.53 V. There the loop cannot
    hold itself, so each kick ends, the mirror falls back, and the kick starts again about every
    20 us. With the run stored only from 4.3 ms the same stretch finishes, so the stop depends on
-   the step sequence. Open; listed in ``signoff/pending``.
+   the step sequence. On the version with the fold zeros and 12 pF at pbf the same ramp, run with a
+   100 ns step cap, stops in Q1 at 4.35 ms (vdd 0.52 V). Open; listed in ``signoff/pending``.
 
 Offset read at the edge's kick
    See "Offset at 110 C" above: with the previous comparator and reference, tap and vref read at

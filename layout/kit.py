@@ -38,6 +38,21 @@ DEVICES += [
 DEVICES += [(capacitors.unit_name(side), "cmim", {"w": f"{side:g}u", "l": f"{side:g}u"})
             for side in sorted({side for *_, side, _ in capacitors.capacitors()})]
 
+# start-up, sizes as in analog/startup.sp; startup.py names its transistors the same way
+DEVICES += [(f"{kind}_{w}_{l}".replace(".", "p").replace("u", ""), kind, {"w": w, "l": l, "ng": "1"})
+            for kind, w, l in [
+                ("nmos", "0.15u", "0.13u"), ("nmos", "0.15u", "0.5u"), ("nmos", "0.3u", "0.13u"),
+                ("nmos", "0.3u", "0.5u"), ("nmos", "0.3u", "4u"), ("nmos", "0.3u", "20u"),
+                ("nmos", "0.5u", "4u"), ("nmos", "0.5u", "8u"), ("nmos", "1u", "8u"),
+                ("nmos", "1u", "16u"), ("nmos", "2u", "8u"),
+                ("pmos", "0.3u", "0.13u"), ("pmos", "0.3u", "0.5u"), ("pmos", "0.3u", "2u"),
+                ("pmos", "0.3u", "20u"), ("pmos", "1u", "16u"), ("pmos", "2u", "2u"),
+                ("pmos", "2u", "16u"), ("pmos", "4u", "16u")]]
+DEVICES += [
+    ("rhigh_unit", "rhigh", {"w": "0.5u", "l": "150u"}),
+    ("cmim_36", "cmim", {"w": "36u", "l": "36u"}),
+]
+
 
 def devices(path):
     import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
