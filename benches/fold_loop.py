@@ -60,12 +60,23 @@ def subckt_span(lines, name):
 
 
 def open_fold(lines, first, last, loop, device, nodes, model):
-    """Move one device's drain to a new node and put Tian's probe pair between it and the old drain."""
-    words = (device, *nodes, model)
-    pattern = re.compile(r"^" + r"\s+".join(map(re.escape, words)) + r"(\s|$)", re.IGNORECASE)
-    found = [index for index in range(first, last) if pattern.match(lines[index].strip())]
+    """Move one device's drain to a new node and put Tian's probe pair between it and the old drain.
+
+    The device is found by its nodes and model, with drain and source either way round, so that an
+    extracted netlist, whose devices have other names, opens the same way.
+    """
+    drain, gate, source, bulk = nodes
+    found = []
+    for index in range(first, last):
+        words = lines[index].split(";")[0].split()
+        if len(words) < 6 or words[0].startswith(("*", ".", "+")):
+            continue
+        if (words[5].lower() == model and words[2] == gate and words[4] == bulk
+                and sorted(words[1:4:2]) == sorted((drain, source))):
+            found.append(index)
     if len(found) != 1:
-        raise BenchError(f"'{' '.join(words)}' is found {len(found)} times in .subckt {SUBCKT}, once expected")
+        raise BenchError(f"the {model} of {device} ({' '.join(nodes)}) is found {len(found)} times "
+                         f"in .subckt {SUBCKT}, once expected")
     taken = re.compile(rf"(^|\s){loop}(\s|$)", re.IGNORECASE)
     if any(taken.search(lines[line].split(";")[0]) for line in range(first, last)):
         raise BenchError(f"the node {loop} is already in .subckt {SUBCKT}")
@@ -73,10 +84,12 @@ def open_fold(lines, first, last, loop, device, nodes, model):
     after = index + 1
     while after < last and lines[after].lstrip().startswith("+"):
         after += 1
-    tail = lines[index].strip().split(None, 2)[2]
-    return lines[:index] + [f"{device} {loop} {tail}"] + lines[index + 1:after] + [
-        f"v{loop} {loop} {nodes[0]} dc 0 ac 0",
-        f"i{loop} 0 {nodes[0]} dc 0 ac 0",
+    words = lines[index].strip().split()
+    position = 1 if words[1] == drain else 3
+    words[position] = loop
+    return lines[:index] + [" ".join(words)] + lines[index + 1:after] + [
+        f"v{loop} {loop} {drain} dc 0 ac 0",
+        f"i{loop} 0 {drain} dc 0 ac 0",
     ] + lines[after:]
 
 

@@ -208,3 +208,21 @@ def test_smallest_gain_margin_picks_the_worst_in_either_order():
     assert fold_loop.smallest_gain_margin({"fold1": {"gain_margin_db": 15.0}, "main": {"gain_margin_db": 9.0}}) == 9.0
     with pytest.raises(measure.BenchError):
         fold_loop.smallest_gain_margin({"fold2": {"dc_gain_db": -3.0}})
+
+
+EXTRACTED = """* reference, extracted
+.subckt reference en na nb nbq vref ltop vgo pbf pbp vdd vss
+X19 m2 n2c nbq vss sg13_lv_nmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=1u l=16u pre_layout=0
+X20 na n1c m1 vss sg13_lv_nmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=1u l=16u pre_layout=0
+X21 na n1c vss vss sg13_lv_nmos w=1u l=16u
+C5 na vss 12f
+.ends
+"""
+
+
+def test_open_folds_finds_extracted_devices_by_their_nodes_either_way_round():
+    after = fold_loop.open_folds(EXTRACTED).splitlines()
+    assert "X20 fold1 n1c m1 vss sg13_lv_nmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=1u l=16u pre_layout=0" in after
+    assert "X19 m2 n2c fold2 vss sg13_lv_nmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=1u l=16u pre_layout=0" in after
+    assert "C5 na vss 12f" in after
+    assert "X21 na n1c vss vss sg13_lv_nmos w=1u l=16u" in after

@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 import capacitors  # noqa: E402
 import core  # noqa: E402
 import reference  # noqa: E402
+import startup  # noqa: E402
 
 FAULT = ROOT / "tests" / "faults" / "layout_ladder_open.patch"
 
@@ -189,3 +190,55 @@ def test_free_spot_keeps_clear_of_taken_places():
     assert reference.free_spot(1.0, 5.0, []) == 1.0
     with pytest.raises(core.LayoutError):
         reference.free_spot(1.0, 1.5, [1.2])
+
+
+def test_startup_netlist_is_read_whole():
+    text = (ROOT / "analog" / "startup.sp").read_text()
+    transistors, resistors, capacitors = startup.read_netlist()
+    assert len(transistors) == text.count(" sg13_lv_")
+    assert len(resistors) == 25
+    assert [side for *_, side in capacitors] == [36.0] * 3
+    assert all(top == "vdd" for _, top, _, _ in capacitors)
+
+
+def test_startup_bulk_off_its_supply_is_refused():
+    with pytest.raises(core.LayoutError):
+        startup.read_netlist("xm a b c vss sg13_lv_pmos w=0.3u l=0.13u\n")
+
+
+def test_divider_tap_sits_eight_units_above_vss():
+    _, resistors, _ = startup.read_netlist()
+    nets = startup.string_nets([unit for unit in resistors if unit[0].startswith("xrd")], "vss")
+    assert len(nets) == 18
+    assert nets.index("dv") == 8
+    assert nets[-1] == "dtop"
+    nets = startup.string_nets([unit for unit in resistors if unit[0].startswith("xrw")], "rtop")
+    assert (len(nets), nets[-1]) == (9, "nref")
+
+
+def test_broken_string_is_refused():
+    with pytest.raises(core.LayoutError):
+        startup.string_nets([("xr1", "a", "b"), ("xr2", "c", "d")], "a")
+
+
+def test_nref_group_holds_every_copy_of_the_diode():
+    transistors, _, _ = startup.read_netlist()
+    copies = {name for name, _, _, gate, _, _ in transistors if gate == "nref"}
+    assert copies == set(startup.NREF_GROUP)
+    assert startup.NREF_GROUP[len(startup.NREF_GROUP) // 2] == "xmref"
+
+
+def test_every_startup_size_has_a_device_cell():
+    kit = (ROOT / "layout" / "kit.py").read_text()
+    transistors, _, _ = startup.read_netlist()
+    assert startup.cell_name("nmos", "0.3u", "20u") == "nmos_0p3_20"
+    for *_, name in transistors:
+        kind, width, length = name.split("_")
+        size = f'("{kind}", "{width.replace("p", ".")}u", "{length.replace("p", ".")}u")'
+        assert size in kit, name
+
+
+def test_snap_lands_on_the_kit_grid():
+    assert startup.snap(1.0024) == 1.0
+    assert startup.snap(1.0026) == 1.005
+    assert startup.snap(-0.0049) == -0.005
