@@ -298,3 +298,21 @@ Saturation margin at 110 C, third attempt
    diodes' drain voltage), the worst device at ff, 110 C, 1.08 V was the OTA tail at -18.4 mV, and
    the code-8 trip moved from 57.6 C to 71.4 C at tt because the outputs no longer saw their
    diodes' drain voltage. Not kept; the row stays listed with its three attempts.
+
+Layout
+------
+
+MIM capacitors beside the devices
+   The DRC decks accept a MIM capacitor over transistors, but the kit's LVS deck does not recognise
+   a MIM drawn over device layers (reported on the kit's public issue tracker as issue 96). Every
+   capacitor of the reference is therefore placed beside the devices, and they take about 40% of
+   the reference's 44,900 um2.
+
+MIM area limit
+   The kit allows at most 5625 um2 in one MIM (rule MIM.g). The 12 pF mirror-gate capacitor of the
+   schematic (90 um square) is drawn as four 45 um squares in parallel, which LVS merges. The extra
+   edge adds about 14 fF, about 0.1%.
+
+Ladder picture out of date
+   The ladder's picture was not redrawn when the ladder went to 71.625 units; ``make layout-png``
+   now writes every picture from the same build.
