@@ -22,9 +22,13 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 from measure import (BenchError, LOOP_VECTORS, figures, intended_state, phase_margin, read_loop,  # noqa: E402
                      required, return_ratio)
-from state import deck, read_state, report, signoff_env, simulate  # noqa: E402
+from state import deck, expand, read_state, report, signoff_env, simulate  # noqa: E402
 
 SUBCKT = "reference"
+FLAT = "core"
+# the reference's ports and the core's nets they join (xref in analog/core.sp)
+CORE_NETS = {port: port for port in ("en", "na", "nb", "nbq", "vref", "vgo", "pbf", "pbp", "vdd", "vss")}
+CORE_NETS["ltop"] = "t0"
 # loop, fold output cascode, its nodes (drain, gate, source, bulk) and model
 FOLDS = (
     ("fold1", "xmo1c", ("na", "n1c", "m1", "vss"), "sg13_lv_nmos"),
@@ -94,12 +98,20 @@ def open_fold(lines, first, last, loop, device, nodes, model):
 
 
 def open_folds(text, folds=FOLDS):
-    """The netlist with every fold opened inside the reference, or an error naming what is missing."""
+    """The netlist with every fold opened, and the prefix of the probes' paths in the bench.
+
+    A schematic holds .subckt reference; an extracted core is flat, with the reference's inner
+    nodes named xref_NODE and its ports named after the core's nets.
+    """
     lines = text.splitlines()
+    references = sum(1 for line in lines if re.match(rf"\.subckt\s+{SUBCKT}\s", line.strip() + " ", re.IGNORECASE))
+    name, prefix = (SUBCKT, "xdut.xref.") if references else (FLAT, "xdut.")
     for loop, device, nodes, model in folds:
-        first, last = subckt_span(lines, SUBCKT)
+        if not references:
+            nodes = tuple(CORE_NETS.get(node, f"xref_{node}") for node in nodes)
+        first, last = subckt_span(lines, name)
         lines = open_fold(lines, first + 1, last, loop, device, nodes, model)
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n", prefix
 
 
 def loop_phases(loop):
@@ -228,7 +240,10 @@ def measure():
     folder, header, root = env.folder, env.header, env.root
     supply = ".param supply={vdd}"
     opened = folder / OPENED_NETLIST
-    opened.write_text(open_folds(pathlib.Path(env.netlist).read_text()))
+    text, prefix = open_folds(pathlib.Path(env.netlist).read_text())
+    opened.write_text(text)
+    body = folder / "fold_ac.inc"
+    body.write_text(expand(root / "benches/fold_ac.inc", root).replace("xdut.xref.", prefix))
     (folder / "state.ic").unlink(missing_ok=True)
     started = figures(simulate(folder, "startup", deck(
         header, opened, root / "benches/loop_startup.inc", root, supply, "scitrip fold loop start-up")))
@@ -236,7 +251,7 @@ def measure():
         (folder / f"{loop}.txt").unlink(missing_ok=True)
     (folder / "op.ic").unlink(missing_ok=True)
     solved = figures(simulate(folder, "fold", deck(
-        header, opened, root / "benches/fold_ac.inc", root, supply + "\n" + read_state(folder),
+        header, opened, body, root, supply + "\n" + read_state(folder),
         "scitrip fold loop gains")))
 
     values = {name: required(solved, name) for name in PRINTED}

@@ -24,7 +24,7 @@ def bare(text):
 
 def test_open_folds_known_answer():
     before = bare(REFERENCE).splitlines()
-    after = fold_loop.open_folds(bare(REFERENCE)).splitlines()
+    after = fold_loop.open_folds(bare(REFERENCE))[0].splitlines()
     assert len(after) == len(before) + 4
     first = before.index(FOLD1)
     assert after[first:first + 3] == [
@@ -49,7 +49,7 @@ def test_open_folds_keeps_a_continued_line_whole():
         FOLD2,
         ".ends",
     ]) + "\n"
-    assert fold_loop.open_folds(text).splitlines()[1:5] == [
+    assert fold_loop.open_folds(text)[0].splitlines()[1:5] == [
         "xmo1c fold1 n1c m1 vss sg13_lv_nmos",
         "+ w=1u l=16u",
         "vfold1 fold1 na dc 0 ac 0",
@@ -221,8 +221,25 @@ C5 na vss 12f
 
 
 def test_open_folds_finds_extracted_devices_by_their_nodes_either_way_round():
-    after = fold_loop.open_folds(EXTRACTED).splitlines()
+    after = fold_loop.open_folds(EXTRACTED)[0].splitlines()
     assert "X20 fold1 n1c m1 vss sg13_lv_nmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=1u l=16u pre_layout=0" in after
     assert "X19 m2 n2c fold2 vss sg13_lv_nmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=1u l=16u pre_layout=0" in after
     assert "C5 na vss 12f" in after
     assert "X21 na n1c vss vss sg13_lv_nmos w=1u l=16u" in after
+
+
+FLAT_CORE = """* core, extracted
+.subckt core en code0 code1 code2 code3 tap vref pbp pbf vgo ready vdd vss
+X7 na xref_n1c xref_m1 vss sg13_lv_nmos w=1u l=16u
+X8 xref_m2 xref_n2c nbq vss sg13_lv_nmos w=1u l=16u
+.ends
+"""
+
+
+def test_open_folds_opens_a_flat_extracted_core_with_probes_at_the_core_level():
+    text, prefix = fold_loop.open_folds(FLAT_CORE)
+    lines = text.splitlines()
+    assert prefix == "xdut."
+    assert "X7 fold1 xref_n1c xref_m1 vss sg13_lv_nmos w=1u l=16u" in lines
+    assert "vfold2 fold2 nbq dc 0 ac 0" in lines
+    assert fold_loop.open_folds(EXTRACTED)[1] == "xdut.xref."
