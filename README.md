@@ -26,8 +26,8 @@ SystemVerilog. It runs from 1.08 V to 1.32 V over 0 C to 110 C with a 100 kHz cl
 Every figure below was printed by the `signoff run` of its configuration (scitrip, crossings, core)
 inside `make test` on a clean clone (`.ci/run`), and the table was written from those runs by
 `make results-doc`. The last column says whether a figure comes from the schematic (with estimated
-wire loads) or from an extracted layout. The resistor array, the tap tree and the reference with
-its OTA are drawn (`doc/layout_*.png`); only the array and tree are judged extracted so far, and
+wire loads) or from an extracted layout. The resistor array, the tap tree, the reference with its OTA
+and the start-up are drawn (`doc/layout_*.png`); only the array and tree are judged extracted so far, and
 nothing here comes from a model yet. A range is the least and greatest figure over the
 mismatch seeds. A limit marked stretch gates nothing.
 
@@ -83,9 +83,9 @@ done a comp-switched current lowers the falling threshold by about 1 mV.
 | rtl/ | cal_engine.sv and its d_cosim wrapper |
 | benches/ | ngspice decks and the command benches' scripts (state.py holds the start-up-then-Newton machinery they share); benches/block/ holds block-level decks whose biases come from kit diodes fed by current sources, and which judge no row |
 | sizing/ | gm/ID sweep deck and sizing scripts, the ladder generator |
-| signoff/ | scitrip.toml (the specification's rows and the project's own), crossings.toml (supply ramps, supply steps and operating points at the corners and crossings), core.toml (the drawn resistor array and tap tree), the locked limits and the pending list |
+| signoff/ | scitrip.toml (the specification's rows and the project's own), crossings.toml (supply ramps, supply steps and operating points at the corners and crossings), core.toml (the drawn blocks of the core), the locked limits and the pending list |
 | tests/ | unit tests of the measurement and sizing code; tests/cases/ holds the project's own test inputs |
-| layout/ | the layout scripts of the resistor array, the tap tree and the reference with its OTA (`make layout`, `make layout-png`) |
+| layout/ | the layout scripts of the resistor array, the tap tree, the reference with its OTA and the start-up (`make layout`, `make layout-png`) |
 | doc/ | design review table, design notes, the changes to the plan after the second circuit, the operating-point tables (written by doc/operating_points.py), the README's results table (written by doc/results.py) and layout pictures |
 
 ## Use
