@@ -31,7 +31,8 @@ tables:
 ladder:
 	python3 sizing/ladder.py --out analog/ladder.sp
 
-# drawn resistor array, tap tree, reference and start-up, placed from the kit's PCells, never committed
+# drawn resistor array, tap tree, reference and start-up, placed from the kit's PCells, and the core
+# that joins them, never committed
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 GDS_DIR := build/gds
 DEVICES_GDS := build/layout/devices.gds
@@ -43,10 +44,11 @@ layout: deps
 	python3 layout/core.py $(DEVICES_GDS) $(GDS_DIR)
 	python3 layout/reference.py $(DEVICES_GDS) $(GDS_DIR)
 	python3 layout/startup.py $(DEVICES_GDS) $(GDS_DIR)
+	python3 layout/assembly.py $(GDS_DIR)
 
 .PHONY: layout-png
 layout-png: layout
-	for cell in ladder tap_tree reference startup; do \
+	for cell in ladder tap_tree reference startup core; do \
 		$(KLAYOUT_PYTHON) layout/kit.py picture $(GDS_DIR)/$$cell.gds doc/layout_$$cell.png || exit 1; done
 
 # operating-point tables of the reference and ota, from the last run of signoff/crossings.toml

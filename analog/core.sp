@@ -6,13 +6,4 @@ xref en na nb nbq vref t0 vgo pbf pbp vdd vss reference
 xstart en pbf pbp vref ready vdd vss startup
 xres na nb nbq vref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vss ladder
 xtree code0 code1 code2 code3 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tap vdd vss tap_tree
-
-* estimated wire loads, removed once the core is extracted
-cwa na vss 20f
-cwb nb vss 20f
-cwq nbq vss 10f
-cwr vref vss 30f
-cwf pbf vss 30f
-cwp pbp vss 30f
-cwt tap vss 20f
 .ends

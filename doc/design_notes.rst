@@ -263,9 +263,12 @@ Trip centred 6 C low
    51.8 C, 53.3 C and 51.0 C (tt, slow, fast) and at 51.0 C, 48.8 C and 55.7 C at the crossings
    (fast process at 110 C and 1.08 V, resistors high against bipolars low, and the reverse), so the
    whole circuit was right and the core was off centre. The ladder went from 72.5 to 71.25 units,
-   which centres the spread: 57.6 C, 59.2 C and 56.6 C at tt, slow and fast and 56.6 C and 61.6 C at
-   two crossings (``core_trip`` and ``core_trip8_crossed``). Tap rounding is now up to 0.41 C, at
-   code 15.
+   which centres the spread: 57.6 C, 59.2 C and 56.6 C at tt, slow and fast and 56.6 C, 54.5 C and
+   61.6 C at the three crossings (``core_trip`` and ``core_trip8_crossed``). Tap rounding rose to
+   0.41 C at code 15, and the extracted array and tree then read 0.58 C at fast against the 0.5 C of
+   ``tap_select``. R3 is now 63.375 units and the ladder 71.625 units, the pair of eighth-unit counts
+   with the least tap rounding (0.24 C) that keeps the centre within 0.25 C; the extracted array and
+   tree read 0.36 C at fast.
 
 Shunt that moved the trip
    The trip sweep set ``rshunt=1e11`` so that plain Newton got through the comparator's transition.

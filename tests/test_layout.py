@@ -7,6 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
 
+import assembly  # noqa: E402
 import capacitors  # noqa: E402
 import core  # noqa: E402
 import reference  # noqa: E402
@@ -242,3 +243,14 @@ def test_snap_lands_on_the_kit_grid():
     assert startup.snap(1.0024) == 1.0
     assert startup.snap(1.0026) == 1.005
     assert startup.snap(-0.0049) == -0.005
+
+
+def test_tree_shift_keeps_risers_of_other_nets_apart():
+    shift = assembly.tree_offset({"t0": 10.0}, {"t1": 0.0}, {}, 9.5, 12.0)
+    assert shift == pytest.approx(10.9)
+    assert assembly.tree_offset({"t0": 10.0}, {"t0": 0.0}, {}, 10.0, 12.0) == pytest.approx(10.0)
+
+
+def test_tree_with_no_room_is_refused():
+    with pytest.raises(core.LayoutError):
+        assembly.tree_offset({"t0": 10.0}, {"t1": 0.0}, {"vss": 11.0}, 9.8, 10.2)
