@@ -11,4 +11,6 @@ xio clk clk_eng en ready rst_n comp comp_eng flag d_trim0 d_trim1 d_trim2 d_trim
 cwtap tap vss 30f
 cwref vref vss 30f
 cwcomp comp vss 20f
+cwpbf pbf vss 30f
+cwpbp pbp vss 30f
 .ends

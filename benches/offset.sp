@@ -13,6 +13,9 @@ btap tap_src 0 v = v(vref) - 4m + 8m * min(max((time - 610u) / 400u, 0), 1)
 rtap tap_src tap_in 800k
 
 xcore en code0 code1 code2 code3 tap vref pbp pbf pbf ready vdd 0 core
+* estimated wire loads of the core's bias ports, until the extracted core is simulated
+cwf pbf 0 30f
+cwp pbp 0 30f
 xcmp tap_in vref cal done comp o1p o1m pbp pbf vdd 0 comparator
 xdac trim0 trim1 trim2 trim3 trim4 trim5 o1p o1m pbf vdd 0 trim_dac
 xio clk clk_eng en ready rst_n comp comp_eng flag d_trim0 d_trim1 d_trim2 d_trim3 d_trim4 d_trim5 d_cal d_done

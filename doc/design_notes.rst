@@ -319,3 +319,10 @@ MIM area limit
 Ladder picture out of date
    The ladder's picture was not redrawn when the ladder went to 71.625 units; ``make layout-png``
    now writes every picture from the same build.
+
+Wire loads once the core is drawn
+   The core's schematic lost its estimated wire loads when the core was drawn, because LVS of the
+   drawn core must not see them. Until the detector's configuration simulates the extracted core,
+   the estimates of the core's bias ports (30 fF on pbf and on pbp) sit at the top level and in the
+   benches that instantiate the core; the estimates of nodes A, B and Q2's base (10 fF to 20 fF)
+   are gone, against 2.4 pF to 5.4 pF of capacitance on those nodes.
