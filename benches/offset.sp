@@ -34,7 +34,8 @@ set num_threads=1
 * up to 500 iterations a time point: with the default the npn model stalls at some comparator edges
 option method=gear reltol=1e-4 itl4=500
 save v(vdd) v(done) v(comp) v(tap_in) v(vref) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-tran 0.5u 1020u
+* the step is capped at 50 ns because the npn model stalled in the start-up's kick (3 of 10 seeds at slow)
+tran 0.5u 1020u 0 50n
 let half = v(vdd)[length(time)-1] / 2
 meas tran done_at when v(done)=$&half rise=1
 meas tran comp_at_start find v(comp) at=610u

@@ -19,13 +19,13 @@ cref vref 0 20f
 
 .control
 set num_threads=1
-* the step is capped at 100 ns because the npn model stalls when the kick turns the pair on within one long step
+* the step is capped at 20 ns because the npn model stalls where the kick turns the pair on (one mismatch seed of 30 at slow stopped at 72.9 us with 100 ns)
 * up to 500 iterations a time point: with the default the npn model stalls at some fast edges
 option method=gear reltol=1e-4 itl4=500
 save vref vdd en
 
 * supply ramp, en tied high
-tran 0.2u 200u 0 100n
+tran 0.2u 200u 0 20n
 let err = abs(v(vref) - v(vref)[length(time)-1])
 meas tran supply_at when v(vdd)=1.0795 rise=1
 meas tran supply_last when err=1m cross=last
@@ -35,7 +35,7 @@ set supply_us = "$&supply_us"
 * en restart, supply up since 1 us
 alterparam ten=20u
 reset
-tran 0.2u 200u 0 100n
+tran 0.2u 200u 0 20n
 let err = abs(v(vref) - v(vref)[length(time)-1])
 meas tran en_last when err=1m cross=last
 let en_us = (en_last - 20u)*1e6

@@ -30,7 +30,10 @@ cdone done 0 50f
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* a 1 tohm shunt on every node lets plain newton through the comparator's transition at tt, where
+* steps of 0.25, 0.05 and 0.01 c all stopped at 57.57 c; it bleeds about 0.1 na from the ladder's
+* 0.35 ua, about 0.08 c of trip (1e11 ohm moved it 0.75 c)
+option method=gear reltol=1e-4 rshunt=1e12
 * newton only, from the calibration's final state: optran's first argument keeps the newton
 * iteration, its zero step deselects the transient op, so a point that does not converge fails
 option gminsteps=0 srcsteps=0

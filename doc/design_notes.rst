@@ -278,7 +278,9 @@ Shunt that moved the trip
    sweep's history, the bench sweeps a window from 0.5 C before the stop to 1.5 C after it from the
    same starting state, in 0.01 C steps and then, if those stop as well, in 0.05 C steps, which
    jump the point. At resistors high against bipolars low the core sweep stopped at 54.53 C with
-   0.01 C and 0.002 C steps and went through with 0.05 C steps.
+   0.01 C and 0.002 C steps and went through with 0.05 C steps. In the whole circuit at tt every
+   step (0.25 C, 0.05 C, 0.01 C) stopped at 57.57 C in a CI run, so the trip sweep now carries a
+   1 Tohm shunt, which bleeds about 0.1 nA from the ladder (about 0.08 C of trip) and got through.
 
 Fold loops under the main loop
    The collector folds are local loops with a DC gain near 18 (25 dB). Opened on their own, with
