@@ -31,6 +31,41 @@ are judged extracted so far (row tap_select), and nothing here comes from a mode
 mismatch seeds. A limit marked stretch gates nothing.
 
 <!-- results: written by doc/results.py from build/signoff/*/spec/values.csv -->
+| row | limit | tt | slow | fast | unit | from |
+|---|---|---|---|---|---|---|
+| scitrip: power | <= 12 | 8.39 |  |  | uW | schematic |
+| scitrip: trip8 | >= 53, <= 63 | 57.62 | 59.28 | 56.62 | C | schematic |
+| scitrip: offset | <= 1 |  | 0.0185 to 0.3088 | 0.1082 to 0.3354 | mV | schematic |
+| scitrip: calibration | <= 1 | 0.4541 | 0.514 | 0.4242 | ms | schematic |
+| scitrip: phase_margin | >= 45 | 64.9 | 62.95 | 69.9 | deg | schematic |
+| scitrip: function_typical | <= 0 | 0 |  |  | codes | schematic |
+| scitrip: function | <= 0 | 0 | 0 | 0 | codes | schematic |
+| scitrip: startup | <= 100 | 56.54 to 58.63 | 82.64 to 87.04 | 41.48 to 43.41 | us | schematic |
+| scitrip: power_low | <= 6, stretch | 8.39 |  |  | uW | schematic |
+| scitrip: supply_hysteresis | <= 0.1 | 0.0003866 | 0.0001293 | 0.0001887 | mV | schematic |
+| scitrip: residual_at_trip | <= 1 | 0.009431 | 0.0959 | 0.03299 | mV | schematic |
+| scitrip: core_trip8 | >= 54, <= 62 | 57.53 | 59.1 | 56.51 | C | schematic |
+| scitrip: fold_phase_margin | >= 45 | 64.9 | 62.95 | 57.04 | deg | schematic |
+| scitrip: fold_gain_margin | >= 10 | 10.84 | 10.36 | 11.3 | dB | schematic |
+
+| row | limit | tt | slow | fast | fast_low | res_high_hbt_low | res_low_hbt_high | unit | from |
+|---|---|---|---|---|---|---|---|---|---|
+| crossings: supply_step_done | <= 0 | 0 | 0 | 0 |  |  |  | drops | schematic |
+| crossings: supply_step_flag | <= 0 | 0 | 0 | 0 |  |  |  | errors | schematic |
+| crossings: supply_step_near_flag | <= 0 | 0 |  |  |  |  |  | errors | schematic |
+| crossings: saturation_margin | >= 20 | 71.78 | 72.77 | -117.6 | -117.4 | 71.33 | 71.81 | mV | schematic |
+| crossings: en_late_ready_rises | <= 1 | 1 |  |  |  |  |  | rises | schematic |
+| crossings: en_late_vref_at_ready | <= 5 | 0.0109 |  |  |  |  |  | mV | schematic |
+| crossings: en_tied_ready_rises | <= 1 | 1 | 1 | 1 | 1 | 1 | 1 | rises | schematic |
+| crossings: en_tied_vref_at_ready | <= 5 | 0.6693 | 0.0009693 | 1.522 | 0.8445 | 0.6502 | 0.7022 | mV | schematic |
+| crossings: en_tied_ready_supply | >= 1 | 1.131 | 1.08 | 1.097 | 1.08 | 1.144 | 1.12 | V | schematic |
+| crossings: core_trip8_crossed | >= 54, <= 62 |  |  |  | 56.57 | 54.45 | 61.56 | C | schematic |
+| crossings: en_low_ready_rises | <= 1 | 1 |  |  |  |  |  | rises | schematic |
+| crossings: en_low_vref_at_ready | <= 5 | 0.01073 |  |  |  |  |  | mV | schematic |
+
+| row | limit | tt | slow | fast | unit | from |
+|---|---|---|---|---|---|---|
+| core: tap_select | <= 0.5 | 0.2478 | 0.239 | 0.3576 | C | layout |
 <!-- end of results -->
 
 Rows not yet met or not yet built are listed, with their reasons, in `signoff/pending`.
