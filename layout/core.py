@@ -460,19 +460,25 @@ def write_cells(cells, folder):
         library.write_gds(folder / f"{cell.name}.gds")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+def draw_and_write(description, written, draw, argv=None):
+    """Command line of a layout script: draw(devices) gives the cells written to the out folder."""
+    parser = argparse.ArgumentParser(description=description.splitlines()[0])
     parser.add_argument("devices", help="GDS of the kit's device cells, from kit.py devices")
-    parser.add_argument("out", help="folder for ladder.gds and tap_tree.gds")
+    parser.add_argument("out", help=f"folder for {written}")
     args = parser.parse_args(argv)
 
     devices = read_devices(args.devices)
     try:
-        drawn = [draw_ladder(devices), draw_tap_tree(devices)]
+        drawn = draw(devices)
     except (LayoutError, KeyError) as error:
         sys.exit(f"layout: {error}")
     write_cells(drawn, args.out)
     return 0
+
+
+def main(argv=None):
+    return draw_and_write(__doc__, "ladder.gds and tap_tree.gds",
+                          lambda devices: [draw_ladder(devices), draw_tap_tree(devices)], argv)
 
 
 if __name__ == "__main__":

@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """Reference cell with its OTA, placed and wired from the kit's device cells."""
-import argparse
 import math
 import os
 import sys
 
 from capacitors import capacitors, unit_name
 from core import (ACTIV, CONT, EXTBLOCK, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, VIA1, VIA2,
-                  LayoutError, box, cut, gdstk, pin, read_devices, shapes, write_cells)
+                  LayoutError, box, cut, draw_and_write, gdstk, pin, read_devices, shapes)
 
 VIA3 = (49, 0)
 METAL4 = (50, 0)
@@ -506,22 +505,15 @@ def draw_reference(devices, npn):
     return cell
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("devices", help="GDS of the kit's device cells, from kit.py devices")
-    parser.add_argument("out", help="folder for reference.gds")
-    args = parser.parse_args(argv)
-
-    devices = read_devices(args.devices)
+def with_fixed_npn(devices):
     npn = read_devices(FIXED_CELLS).get("npn13G2")
     if npn is None:
-        sys.exit(f"layout: {FIXED_CELLS} has no npn13G2")
-    try:
-        cell = draw_reference(devices, npn)
-    except (LayoutError, KeyError) as error:
-        sys.exit(f"layout: {error}")
-    write_cells([cell], args.out)
-    return 0
+        raise LayoutError(f"{FIXED_CELLS} has no npn13G2")
+    return [draw_reference(devices, npn)]
+
+
+def main(argv=None):
+    return draw_and_write(__doc__, "reference.gds", with_fixed_npn, argv)
 
 
 if __name__ == "__main__":

@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """Start-up cell, placed and wired from the kit's device cells."""
-import argparse
 import math
 import pathlib
 import sys
 
 from capacitors import unit_name
-from core import (ACTIV, CONT, EXTBLOCK, GATPOLY, METAL1, METAL2, NWELL, PSD, LayoutError, box, gdstk,
-                  pin, read_devices, shapes, write_cells)
+from core import (ACTIV, CONT, EXTBLOCK, GATPOLY, METAL1, METAL2, NWELL, PSD, LayoutError, box, draw_and_write,
+                  gdstk, pin, shapes)
 from reference import Channel, capacitor, extent, turned, via_stack
 
 NETLIST = pathlib.Path(__file__).resolve().parents[1] / "analog" / "startup.sp"
@@ -324,18 +323,7 @@ def draw_startup(devices, text=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("devices", help="GDS of the kit's device cells, from kit.py devices")
-    parser.add_argument("out", help="folder for startup.gds")
-    args = parser.parse_args(argv)
-
-    devices = read_devices(args.devices)
-    try:
-        cell = draw_startup(devices)
-    except (LayoutError, KeyError) as error:
-        sys.exit(f"layout: {error}")
-    write_cells([cell], args.out)
-    return 0
+    return draw_and_write(__doc__, "startup.gds", lambda devices: [draw_startup(devices)], argv)
 
 
 if __name__ == "__main__":
