@@ -46,6 +46,14 @@ layout: deps
 	python3 layout/startup.py $(DEVICES_GDS) $(GDS_DIR)
 	python3 layout/assembly.py $(GDS_DIR)
 
+# the drawn core as the detector's benches simulate it
+EXTRACTED_DIR := build/extracted
+
+.PHONY: extracted
+extracted: layout
+	signoff extract -D core_netlist= --to $(EXTRACTED_DIR)/magic signoff/core.toml core
+	python3 layout/simulated.py $(EXTRACTED_DIR)/magic/core.spice $(EXTRACTED_DIR)/core_sim.spice
+
 .PHONY: layout-png
 layout-png: layout
 	for cell in ladder tap_tree reference startup core; do \
@@ -71,14 +79,14 @@ FUNCTION_LOG := build/signoff/scitrip.sim.function/spec/function/tt/run.log
 FUNCTION_POST := build/signoff/scitrip.sim.function/spec/function/tt/post.log
 
 .PHONY: main
-main: engine
+main: engine extracted
 	signoff sim signoff/scitrip.toml function --corner tt
 	grep -E '^(die_c|flag_code[0-9]+) = ' $(FUNCTION_LOG)
 	cat $(FUNCTION_POST)
 
 # unit tests of the project's own measurement code, then sign-off on every configuration
 .PHONY: test
-test: deps engine layout
+test: deps engine extracted
 	python3 -m pytest -q tests
 	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
 		signoff run $$config || exit 1; done

@@ -41,8 +41,9 @@ OPENED_NETLIST = "opened.spice"
 STATE_TOLERANCE_V = 1e-3
 # nets of the top level and the core, and every node of the reference and the ladder. Inner nodes of
 # the start-up's gates and of the comparator are left out, because some sit between off devices and
-# settle by leakage long after the start-up ends (200 mV at slow).
-STATE_NODES = re.compile(r"^(?:[^.]+|xdut\.[^.]+|xdut\.xref\..+|xdut\.xres\..+)$")
+# settle by leakage long after the start-up ends (200 mV at slow). So are the extraction's unnamed
+# nets, the resistor bodies, which only their capacitance holds in a transient.
+STATE_NODES = re.compile(r"^(?!xdut\.(?:xstart_|net_))(?:[^.]+|xdut\.[^.]+|xdut\.xref\..+|xdut\.xres\..+)$")
 PRINTED = ("vref_v", "ptat_ua", "ab_mv")
 # above this a loop's phase at the lowest frequency is not that of a positive gain
 DC_PHASE_LIMIT_DEG = 45.0

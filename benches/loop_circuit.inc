@@ -7,7 +7,7 @@ rc0 code0 0 1k
 rc1 code1 0 1k
 rc2 code2 0 1k
 xdut en code0 code1 code2 code3 tap vref pbp pbf vgo ready vdd 0 core
-* estimated wire loads of the core's bias ports, until the extracted core is simulated
+* estimated wire loads of the core's bias ports between blocks
 cwf pbf 0 30f
 cwp pbp 0 30f
 vprobe vgo pbf dc 0 ac 0

@@ -13,7 +13,7 @@ btap tap_src 0 v = v(vref) - 4m + 8m * min(max((time - 610u) / 400u, 0), 1)
 rtap tap_src tap_in 800k
 
 xcore en code0 code1 code2 code3 tap vref pbp pbf pbf ready vdd 0 core
-* estimated wire loads of the core's bias ports, until the extracted core is simulated
+* estimated wire loads of the core's bias ports between blocks
 cwf pbf 0 30f
 cwp pbp 0 30f
 xcmp tap_in vref cal done comp o1p o1m pbp pbf vdd 0 comparator

@@ -9,7 +9,7 @@ vc2 code2 0 0
 * code 8: code3 tied high, so it follows the supply up
 rc3 vdd code3 1k
 xdut en code0 code1 code2 code3 tap vref pbp pbf pbf ready vdd 0 core
-* estimated wire loads of the core's bias ports, until the extracted core is simulated
+* estimated wire loads of the core's bias ports between blocks
 cwf pbf 0 30f
 cwp pbp 0 30f
 

@@ -10,7 +10,7 @@ vc1 code1 0 0
 vc2 code2 0 0
 vc3 code3 0 {vdd}
 xdut en code0 code1 code2 code3 tap vref pbp pbf pbf ready vdd 0 core
-* estimated wire loads of the core's bias ports, until the extracted core is simulated
+* estimated wire loads of the core's bias ports between blocks
 cwf pbf 0 30f
 cwp pbp 0 30f
 * next stage: the comparator's input gates and the ladder mirror's load

@@ -324,7 +324,39 @@ Ladder picture out of date
 
 Wire loads once the core is drawn
    The core's schematic lost its estimated wire loads when the core was drawn, because LVS of the
-   drawn core must not see them. Until the detector's configuration simulates the extracted core,
-   the estimates of the core's bias ports (30 fF on pbf and on pbp) sit at the top level and in the
-   benches that instantiate the core; the estimates of nodes A, B and Q2's base (10 fF to 20 fF)
-   are gone, against 2.4 pF to 5.4 pF of capacitance on those nodes.
+   drawn core must not see them. The extracted core carries its own wiring. The wires between the
+   core and the comparator and trim DAC are not drawn, so their estimates (30 fF on pbf and on pbp)
+   sit at the top level and in the benches that instantiate the core.
+
+Shorted npn dummies and the operating point
+   With the drawn core in the detector's configuration, every operating point from the start-up
+   state failed at tt ("Too many iterations without convergence"), with every node voltage still at
+   its nodeset. Removing device groups from the extracted netlist one at a time pointed at the 38
+   npn13G2 dummies, whose four terminals are all on vss. A deck with one npn13G2 on one net and a
+   resistor divider, run by hand and not kept, fails the same way in ngspice 45 with the kit's
+   model: the self-heating node goes to NaN ("The temperature limiting function received NaN"), and
+   with self-heating off the emitter current flips sign at each step. Options did not help (gmin,
+   rshunt, abstol, vntol, pivtol, KLU, more iterations); only a base-emitter voltage above about 80
+   mV converged. The benches therefore simulate Magic's extraction without those dummies (``make
+   extracted``, which runs ``layout/simulated.py``). A shorted dummy carries no current and its
+   capacitances lie between one net and itself, and LVS drops it too. The loop bench at tt then
+   gives vref 0.47442 V and a phase margin of 64.7 degrees, against 0.47442 V and 64.9 degrees on
+   the schematic.
+
+Fill-in of the extracted core
+   A start-up transient of the extracted core ran about 50 times slower than the schematic's. Its
+   Newton iterations and time points were the same, and the time went into factoring: with
+   Magic's coupling capacitors, Sparse 1.3 left 239,000 fill-in entries against 6,000 for the
+   schematic. KLU orders the matrix before it factors it, and with ``[spice] options = "klu"``
+   in the detector's and the core's configurations the same 1 us run takes 1.8 s instead of 60 s.
+   The loop bench gives the same phase margin (64.688 degrees at tt) with either solver.
+
+Extracted core at the three corners
+   ``signoff sim`` on the extracted core (design-time runs of each bench at one corner) gave a
+   code-8 trip of 57.63 C, 59.28 C and 56.63 C (tt, slow, fast) against 57.62 C, 59.28 C and
+   56.62 C on the schematic, loop phase margins of 64.7, 62.7 and 69.8 degrees, fold-loop phase
+   margins of 61.2, 62.7 and 51.9 degrees and fold gain margins of 10.7, 10.2 and 11.7 dB. The
+   fold margins fell by up to 5 degrees at fast, and the gain margin at slow is 0.2 dB above its
+   10 dB row. Start-up at tt over the 10 seeds took 57.3 us to 59.7 us (56.5 us to 58.6 us on the
+   schematic), at about 2 minutes of CPU a seed.
+

@@ -222,7 +222,9 @@ R4: trip spread before layout
        110 C, 1.08 V, 54.5 C with resistors wcs against bipolars bcs and 61.6 C the other way round;
        the final unit counts move these by about +0.2 C. ``trip`` (row ``trip8``) gives the whole
        circuit after calibration, 57.6 C at tt in a design-time run, and ``residual_at_trip`` the
-       offset left by the calibration at the corner's temperature, read at the trip.
+       offset left by the calibration at the corner's temperature, read at the trip. Both benches
+       now simulate the extracted core (design-time runs: 57.63 C, 59.28 C and 56.63 C at tt, slow
+       and fast for ``trip8``).
 
 R5: DC solutions in the wrong state
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

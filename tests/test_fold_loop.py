@@ -188,6 +188,16 @@ def test_largest_move_leaves_out_inner_nodes_of_the_start_up():
         fold_loop.largest_move(".nodeset v(xcmp.nand)=0", ".nodeset v(xcmp.nand)=0")
 
 
+def test_largest_move_leaves_out_start_up_and_unnamed_nets_of_a_flat_core():
+    before = (".nodeset v(xdut.xref_n1c)=0.6647\n.nodeset v(xdut.xstart_k1)=0.9395\n"
+              ".nodeset v(xdut.net_120_6_86)=0.0417\n.nodeset v(xdut.xres_l2_217)=0.4752")
+    after = (".nodeset v(xdut.xref_n1c)=0.6642\n.nodeset v(xdut.xstart_k1)=1.1859\n"
+             ".nodeset v(xdut.net_120_6_86)=0\n.nodeset v(xdut.xres_l2_217)=0.4754")
+    move, node = fold_loop.largest_move(before, after)
+    assert move == pytest.approx(0.5e-3)
+    assert node == "xdut.xref_n1c"
+
+
 def test_gain_margin_three_poles_known_answer():
     # three poles at 10 khz: phase -180 deg at sqrt(3) x 10 khz, where |1 + j sqrt(3)|^3 = 8
     loop = [100.0 / (1 + 1j * frequency / 1e4) ** 3 for frequency in FREQUENCIES]
