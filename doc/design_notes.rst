@@ -360,3 +360,10 @@ Extracted core at the three corners
    10 dB row. Start-up at tt over the 10 seeds took 57.3 us to 59.7 us (56.5 us to 58.6 us on the
    schematic), at about 2 minutes of CPU a seed.
 
+
+Planted fold fault on the extracted core
+   Once the detector's benches simulated the extracted core, a fault patched into the reference's
+   schematic alone no longer reached any simulation. The fold-zero fault now also wires each drawn
+   compensation string back to the node it hangs from, so the layout still matches the schematic
+   and ``make extracted`` rebuilds the simulated netlist. A design-time run of the fault copy gave a
+   fold phase margin of 34.5 degrees at tt on the extracted core (61.2 degrees without it).
