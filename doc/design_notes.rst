@@ -155,6 +155,11 @@ Engine timing reading
    then decides every bit on stale data. The comparator must settle within one clock period after a
    trial, which the transistor comparator does (8.7 us at 0.3 mV overdrive at tt).
 
+Ring pulses too close at fast
+   With the ring test's two pulses 40 us apart, vref was still returning from the first at fast
+   and moved 11 uV in the 20 us before the second, against a band of 37 uV. The main loop's tail
+   decays with a time constant of about 4.5 us, so the pulses are now 60 us apart.
+
 Second circuit
 --------------
 

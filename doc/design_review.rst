@@ -435,10 +435,14 @@ computed, not run.
      - high
      - The fold loops are now opened on their own and compensated with series resistors (R6),
        and the fold bench also reads every loop's gain margin. The main loop's was 8.7 dB at tt
-       at 8.2 pF on pbf; the mirror-gate capacitor grew to lift it. A ring test on the extracted
-       core is not built.
+       at 8.2 pF on pbf; the mirror-gate capacitor grew to lift it. A ring test puts 20 nA for
+       200 ns into node A, once each way, after a start-up with uic.
      - ``fold_loop`` (rows ``fold_phase_margin`` and ``fold_gain_margin``, at least 10 dB at
-       every corner); ring test listed in ``signoff/pending`` (fold-ring-test).
+       every corner); ``fold_ring`` (rows ``fold_ring_overshoot`` and ``fold_ring_swings``, at
+       most 23% and two swings at every corner). On the schematic node A swings back by 9.4%,
+       8.9% and 11.5% at tt, slow and fast. On the extracted core, simulated by adding its layout
+       key to a copy of the configuration, it swings back by 8.8%, 7.9% and 11.4%. Both show two
+       swings at fast and one elsewhere.
    * - N2
      - A supply step of 1.08 V to 1.32 V in 1 us moves tap - vref by up to 30 mV for 10 us to
        13 us, because pbp lags vdd, so a die within about 20 C of a threshold can see its flag

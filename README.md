@@ -95,7 +95,9 @@ The main loop's dominant pole is 12 pF at the mirror gate. Each collector fold i
 a gain near 18 whose second pole is the PTAT gate, so the capacitors on node A and on Q2's base node
 sit behind six rppd units, which put a zero under that pole. The ``loop`` bench reads the main loop
 as the specification's row asks, and the ``fold_loop`` bench opens each fold in its own copy of the
-netlist and reads phase and gain margins of all three loops.
+netlist and reads phase and gain margins of all three loops. The ``fold_ring`` bench starts the
+core with uic and, once it has settled, puts 20 nA for 200 ns into node A, once each way, and reads
+how far node A swings back past its level and how often it leaves a band of 10% of its peak.
 
 At power-up the start-up compares a copy of the PTAT current with a window whose edges come from
 its own reference, a current from vdd through rhigh. Below the low edge it kicks the mirror gate,
