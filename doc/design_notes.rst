@@ -155,10 +155,90 @@ Engine timing reading
    then decides every bit on stale data. The comparator must settle within one clock period after a
    trial, which the transistor comparator does (8.7 us at 0.3 mV overdrive at tt).
 
+Noise deck solved from nothing
+   The first whole-circuit noise deck solved every operating point from no starting state. At tt
+   the operating point of its second sweep (40 C) failed plain Newton, gmin stepping and source
+   stepping, ngspice fell back to a transient operating point, and the sweep then stopped at
+   40.02 C with 'timestep too small' in Q1's npn13G2, so neither the trip nor the noise was read.
+   The ``noise`` bench now starts the circuit with uic, finds the trip with a Newton-only sweep
+   from that state, starts the circuit again just before the trip, and solves the noise run's
+   operating point from the state of a fine sweep that ends 50 uV under the trip.
+
+Noise densities read as powers
+   The deck took the square root of onoise_spectrum over inoise_spectrum as the first-stage gain,
+   and the bench's first run read 12.4 and 4.6 mV rms at the input. Without sqrnoise ngspice gives
+   the spectra in V/rtHz and the totals in V rms, so the ratio itself is the gain: 152.6 at 1 Hz at
+   tt, as an ac run with the probe driven at 1 V also gives.
+
+Fine sweep stopped inside the comparator's transition
+   In 2 mC steps plain Newton stopped where comp had risen to 0.15 V at tt (57.658 C) and to
+   0.03 V at slow (59.284 C), with the default of 50 iterations a point. With up to 500 the slow
+   sweep runs through, and comp goes from 0.10 V to 0.35 V to 0.91 V in three steps. A fresh
+   operating point at the step where comp read 0.35 V did not converge, with o1p moving by 3 uV
+   from one iteration to the next. The noise run is therefore biased 50 uV under the trip at the
+   input, where the output stage rests low and the first stage's output is only 8 mV from its
+   value at the trip.
+
+No operating point near the trip at fast
+   At fast every fresh Newton operating point near 57 C diverged to NaN at every node: from the
+   state that a sweep down from 110 C reached at 57.25 C, from the same state written with full
+   precision, from a start-up transient run at 57.25 C, and with the 1 Tohm shunt removed. With
+   gmin and source stepping allowed, the transient operating point that followed landed at vref
+   0.545 V, away from the intended state. Sweeps that continue from 110 C and the start-up
+   transient at 57.25 C both work, so the noise bench has no operating point to run .noise from at
+   fast and fails there.
+
 Ring pulses too close at fast
    With the ring test's two pulses 40 us apart, vref was still returning from the first at fast
    and moved 11 uV in the 20 us before the second, against a band of 37 uV. The main loop's tail
    decays with a time constant of about 4.5 us, so the pulses are now 60 us apart.
+
+Noise at the code-8 trip
+   The ``noise`` bench integrates the noise at o1p from 1 Hz to 100 MHz and refers it to the tap
+   by the first stage's gain at 1 Hz, so flicker noise under 1 Hz is left out. The figures below
+   are estimates from the schematic, with trim code 32. Nearly all of the noise comes from the
+   reference's own devices, and the main mirror's two units into node A (xma1 and xma2) give the
+   largest shares. The whole circuit therefore reads about five times the comparator's block deck
+   (74 uV at tt), which feeds tap and vref through resistors. The core's rppd units make noise in
+   the run, and their share is listed. At the tap's slope of about 1.5 mV/C the estimate is
+   0.25 C rms, against a hand estimate of 0.15 mV rms in the Design review of the architecture
+   (finding 10).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Input noise (uV rms)
+        - Input noise (mC rms)
+        - Core (uV rms)
+        - Comparator and DAC (uV rms)
+        - Core rppd (uV rms)
+        - First-stage gain
+        - Density at 1 kHz (uV/rtHz)
+      * - tt
+        - 370.1
+        - 249
+        - 366.3
+        - 57.7
+        - 90.9
+        - 151.2
+        - 2.21
+      * - slow
+        - 377.3
+        - 258
+        - 373.1
+        - 69.7
+        - 92.3
+        - 149.5
+        - 2.34
+      * - fast
+        - not run (see above)
+        -
+        -
+        -
+        -
+        -
+        -
 
 Second circuit
 --------------

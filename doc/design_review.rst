@@ -81,7 +81,8 @@ Plan review
      - With no hysteresis the flag toggles at a threshold.
      - medium
      - After done a comp-switched current lowers the falling threshold by about 1 mV.
-     - Function bench with a falling code step and a .noise estimate, pending.
+     - Function bench with a falling code step; ``noise`` bench (a .noise estimate at the code-8
+       trip, printed).
    * - 11
      - Budget closure note: power, calibration time and phase margin close with about 13 pF at vg.
      - note
@@ -291,7 +292,9 @@ R7: comparator resting at mid-rail
        4 with the hysteresis engaged, and ``comp_midrail_us``. The step now fails at tt on the
        comparator and reference limit cycle of the trip8 row, which a sampled flag cannot see. The .noise estimate at the code-8
        trip (``benches/block/comparator_noise.sp`` at 58 C) is 74 uV rms input-referred at tt,
-       76 uV at slow, 74 uV at fast, an estimate.
+       76 uV at slow, 74 uV at fast, an estimate. The whole-circuit estimate of the ``noise``
+       bench is 370 uV rms at tt and 377 uV at slow, nearly all from the reference's own
+       devices. It has no operating point at fast.
 
 R8: ready supply figure without a kept run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
