@@ -69,6 +69,13 @@ optable-doc:
 results-doc:
 	python3 doc/results.py signoff/scitrip.toml signoff/crossings.toml signoff/core.toml
 
+# input-referred noise at the code-8 trip, an estimate outside CI; every corner runs, and a corner
+# that fails fails the target
+.PHONY: noise-estimate
+noise-estimate: engine extracted
+	failed=0; for corner in tt slow fast; do \
+		signoff sim signoff/estimates/noise.toml noise --corner $$corner || failed=1; done; exit $$failed
+
 # python packages the tests and the layout scripts import
 .PHONY: deps
 deps:

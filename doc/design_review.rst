@@ -82,7 +82,7 @@ Plan review
      - medium
      - After done a comp-switched current lowers the falling threshold by about 1 mV.
      - Function bench with a falling code step; ``noise`` bench (a .noise estimate at the code-8
-       trip, printed).
+       trip, printed by ``make noise-estimate`` outside CI).
    * - 11
      - Budget closure note: power, calibration time and phase margin close with about 13 pF at vg.
      - note
@@ -295,8 +295,8 @@ R7: comparator resting at mid-rail
        comparator and reference limit cycle of the trip8 row, which a sampled flag cannot see. The .noise estimate at the code-8
        trip (``benches/block/comparator_noise.sp`` at 58 C) is 74 uV rms input-referred at tt,
        76 uV at slow, 74 uV at fast, an estimate. The whole-circuit estimate of the ``noise``
-       bench is 370 uV rms at tt and 377 uV at slow, nearly all from the reference's own
-       devices. It has no operating point at fast.
+       bench (``make noise-estimate``, outside CI) is 370 uV rms at tt and 377 uV at slow on the
+       schematic, nearly all from the reference's own devices. It has no operating point at fast.
 
 R8: ready supply figure without a kept run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
