@@ -72,7 +72,7 @@ results-doc:
 # input-referred noise at the code-8 trip, an estimate outside CI; every corner runs, and a corner
 # that fails fails the target
 .PHONY: noise-estimate
-noise-estimate: engine extracted
+noise-estimate: engine
 	failed=0; for corner in tt slow fast; do \
 		signoff sim signoff/estimates/noise.toml noise --corner $$corner || failed=1; done; exit $$failed
 

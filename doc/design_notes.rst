@@ -186,8 +186,9 @@ No operating point near the trip at fast
    gmin and source stepping allowed, the transient operating point that followed landed at vref
    0.545 V, away from the intended state. Sweeps that continue from 110 C and the start-up
    transient at 57.25 C both work, so the noise bench has no operating point to run .noise from at
-   fast and fails there. It fails the same way on the extracted core with KLU. Because it bounds
-   no row and fails at one corner, it runs outside CI (``make noise-estimate``).
+   fast and fails there. ngspice runs no .noise under KLU, so the estimate stays on the schematic
+   core. Because it bounds no row and fails at one corner, it runs outside CI
+   (``make noise-estimate``).
 
 Ring pulses too close at fast
    With the ring test's two pulses 40 us apart, vref was still returning from the first at fast

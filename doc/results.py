@@ -63,13 +63,26 @@ def limits(config):
     return text
 
 
+def drawn_cells(config):
+    """Cells of a configuration that it simulates from their layout."""
+    data = tomllib.loads(pathlib.Path(config).read_text())
+    return sorted(cell["name"] for cell in data.get("cell", []) if cell.get("layout"))
+
+
+def source(netlists, drawn):
+    """signoff calls a run schematic if any block in it is; say which blocks were drawn."""
+    if drawn and netlists == {"schematic"}:
+        return f"extracted {', '.join(drawn)}, other blocks schematic"
+    return ", ".join(sorted(netlists))
+
+
 def cell(values):
     """One figure, or the range of several (samples), to four significant digits."""
     low, high = min(values), max(values)
     return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
 
 
-def table(config_name, found, limit_text):
+def table(config_name, found, limit_text, drawn=()):
     corners = list(CORNERS) + sorted({corner for _, corner, *_ in found} - set(CORNERS))
     rows = {}
     for row, corner, value, unit, netlist in found:
@@ -81,7 +94,7 @@ def table(config_name, found, limit_text):
     for row, entry in rows.items():
         cells = [cell(entry["values"][corner]) if corner in entry["values"] else "" for corner in used]
         lines.append(f"| {config_name}: {row} | {limit_text.get(row, '')} | {' | '.join(cells)} | "
-                     f"{entry['unit']} | {', '.join(sorted(entry['netlist']))} |")
+                     f"{entry['unit']} | {source(entry['netlist'], drawn)} |")
     return "\n".join(lines)
 
 
@@ -105,7 +118,7 @@ def main(argv=None):
         for config in args.configs:
             name = pathlib.Path(config).stem
             found = read_values(pathlib.Path("build/signoff") / name / "spec" / "values.csv")
-            parts.append(table(name, found, limits(config)))
+            parts.append(table(name, found, limits(config), drawn_cells(config)))
         write(args.readme, "\n\n".join(parts))
     except (ResultsError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"results: {error}", file=sys.stderr)

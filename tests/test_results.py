@@ -73,3 +73,20 @@ def test_write_replaces_only_the_marked_part(tmp_path):
     readme.write_text("no markers\n")
     with pytest.raises(results.ResultsError):
         results.write(readme, "new")
+
+
+def test_rows_of_a_configuration_with_a_drawn_cell_name_it(tmp_path):
+    found = results.read_values(values_file(tmp_path / "v.csv", [
+        "trip8,tt,57.63,C,schematic",
+        "tap_select,tt,0.25,C,layout",
+    ]))
+    lines = results.table("scitrip", found, {}, ["core"]).splitlines()
+    assert lines[2].endswith("| C | extracted core, other blocks schematic |")
+    assert lines[3].endswith("| C | layout |")
+    assert results.table("crossings", found, {}).splitlines()[2].endswith("| C | schematic |")
+
+
+def test_drawn_cells_are_those_with_a_layout(tmp_path):
+    config = tmp_path / "c.toml"
+    config.write_text('[[cell]]\nname = "core"\nlayout = "core.gds"\n\n[[cell]]\nname = "ota"\n')
+    assert results.drawn_cells(config) == ["core"]

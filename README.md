@@ -25,9 +25,12 @@ SystemVerilog. It runs from 1.08 V to 1.32 V over 0 C to 110 C with a 100 kHz cl
 
 Every figure below was printed by the `signoff run` of its configuration (scitrip, crossings, core)
 inside `make test` on a clean clone (`.ci/run`), and the table was written from those runs by
-`make results-doc`. The last column says whether a figure comes from the schematic (with estimated
-wire loads) or from an extracted layout. The whole core is drawn (`doc/layout_core.png`), but only the resistor array and tap tree
-are judged extracted so far (row tap_select), and nothing here comes from a model yet. A range is the least and greatest figure over the
+`make results-doc`. The last column says whether a figure comes from the schematic or from an
+extracted layout. The whole core is drawn (`doc/layout_core.png`), and the detector's and the
+core's configurations simulate its extraction (`make extracted`, Magic's netlist without the shorted
+npn dummies); the comparator, trim DAC and interface are schematics, joined to the core by
+estimated wire loads. The crossings' configuration runs the core's schematic. Nothing here comes
+from a model yet. A range is the least and greatest figure over the
 mismatch seeds. A limit marked stretch gates nothing.
 
 <!-- results: written by doc/results.py from build/signoff/*/spec/values.csv -->
