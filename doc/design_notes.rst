@@ -153,7 +153,8 @@ Comparator current over budget
    2/8 um units two in series and two in parallel, which is a unit's w/l at eight times the diode's
    current. The copies of pbp and pbf have the same geometry, so their width error (4% to 5% against
    a 4/16 um unit, varying 2% with the corner) cancels in the step. Block deck at tt: 0.51 uA with
-   comp low and 0.70 uA with comp high, DAC 0.21 uA, so 0.72 uA and 0.91 uA in all.
+   comp low and 0.70 uA with comp high, DAC 0.21 uA, so 0.72 uA and 0.91 uA in all. The whole
+   circuit's power at tt went from 8.39 uW to 7.01 uW.
 
 Second stage at an eighth of a unit
    A second stage of 47 nA (eight 2/8 um in series) with a 0.3/12 um gain device slowed the
@@ -162,7 +163,9 @@ Second stage at an eighth of a unit
    us). Shorter gain devices trip o1p below o1m, which is fast at tt (0.3/3 um, 8.6 us) but at fast
    drops o1p to 0.15 V, where the loads leave saturation, and the trips move by 1.5 mV. The second
    stage is now half a unit (172 nA) with a 0.4/3 um gain device, so o1p trips 10 mV to 18 mV above
-   o1m at every corner and the decision is 8.9 us at tt, 9.3 us at ss, 0 C, 1.32 V.
+   o1m at every corner and the decision is 8.9 us at tt and 9.1 us at ss, 0 C, 1.32 V, against
+   8.7 us and 9.0 us for the previous comparator on the same bias stand-ins. With comp high the two
+   blocks still draw 0.91 uA, over the plan's 0.78 uA, and that state stays listed as open.
 
 Tap tree
 --------
