@@ -175,6 +175,74 @@ def settle(found):
     return {"settle_us": slower(required(found, "supply_start_us"), required(found, "en_start_us"))}
 
 
+def read_traces(path, count):
+    """Time and count vectors from a wrdata file that holds a time and a value column for each vector."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"the run wrote no {path.name}")
+    rows = []
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        try:
+            values = [float(value) for value in line.split()]
+        except ValueError:
+            raise BenchError(f"{path.name} holds a reading that is not a number") from None
+        if len(values) != 2 * count:
+            raise BenchError(f"{path.name} has {len(values)} columns, {2 * count} expected")
+        if not all(math.isfinite(value) for value in values):
+            raise BenchError(f"{path.name} holds a reading that is not finite")
+        if any(values[2 * index] != values[0] for index in range(count)):
+            raise BenchError(f"{path.name} holds vectors on different time points")
+        rows.append(values)
+    if len(rows) < 2:
+        raise BenchError(f"{path.name} holds fewer than two time points")
+    time = [row[0] for row in rows]
+    if any(b <= a for a, b in zip(time, time[1:])):
+        raise BenchError(f"{path.name}: the time does not rise")
+    return [time] + [[row[2 * index + 1] for row in rows] for index in range(count)]
+
+
+def kick_episodes(vdd, kick, floor_v=0.3):
+    """Kick pulses: each starts where kick rises above half the supply and ends once it falls below a quarter.
+
+    The logic has no levels below floor_v of supply, so no pulse is counted there.
+    """
+    if len(vdd) != len(kick) or not vdd:
+        raise BenchError(f"{len(vdd)} supply readings against {len(kick)} kick readings")
+    count, on = 0, False
+    for supply, level in zip(vdd, kick):
+        if supply < floor_v:
+            on = False
+        elif not on and level > supply / 2:
+            count, on = count + 1, True
+        elif on and level < supply / 4:
+            on = False
+    return count
+
+
+def kick_figures(starts):
+    """The most kick pulses of any start, and Q1's largest base-collector voltage over all of them.
+
+    Each start is (time, vdd, kick, vbc) as the start-up bench writes it.
+    """
+    if not starts:
+        raise BenchError("no start to read")
+    return {
+        "kick_episodes": max(kick_episodes(vdd, kick) for _, vdd, kick, _ in starts),
+        "q1_vbc_max_mv": max(max(vbc) for *_, vbc in starts) * 1e3,
+    }
+
+
+# the two starts of the start-up bench, each with vdd, kick and q1's vbc
+START_TRACES = ("kick_supply.dat", "kick_en.dat")
+
+
+def startup(found, folder):
+    starts = [read_traces(folder / name, 3) for name in START_TRACES]
+    return {**settle(found), **kick_figures(starts)}
+
+
 def read_loop(path, names=LOOP_VECTORS):
     """The frequency and complex probe readings of a wrdata file written with wr_vecnames and wr_singlescale.
 
@@ -280,7 +348,11 @@ def flags(found):
     return {"codes_counted": counted, "flag_errors": errors, **step}
 
 
-COMMANDS = {"settle": settle, "flags": flags}
+def flag_command(found, folder):
+    return flags(found)
+
+
+COMMANDS = {"settle": startup, "flags": flag_command}
 
 
 def main(argv):
@@ -288,8 +360,8 @@ def main(argv):
         print(f"usage: measure.py {'|'.join(COMMANDS)}", file=sys.stderr)
         return 2
     try:
-        log = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-        results = COMMANDS[argv[1]](figures(log.read_text()))
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        results = COMMANDS[argv[1]](figures((folder / "run.log").read_text()), folder)
     except (KeyError, OSError) as missing:
         print(f"measure: no run log to read ({missing})", file=sys.stderr)
         return 1

@@ -22,10 +22,13 @@ set num_threads=1
 * the step is capped at 20 ns because the npn model stalls where the kick turns the pair on (one mismatch seed of 30 at slow stopped at 72.9 us with 100 ns)
 * up to 500 iterations a time point: with the default the npn model stalls at some fast edges
 option method=gear reltol=1e-4 itl4=500
-save vref vdd en
+save vref vdd en xdut.xstart.kick xdut.na pbp
 
 * supply ramp, en tied high
 tran 0.2u 200u 0 20n
+* q1's base is node a and its collector pbp
+let vbc = v(xdut.na) - v(pbp)
+wrdata kick_supply.dat v(vdd) v(xdut.xstart.kick) vbc
 let err = abs(v(vref) - v(vref)[length(time)-1])
 meas tran supply_at when v(vdd)=1.0795 rise=1
 meas tran supply_last when err=1m cross=last
@@ -36,6 +39,8 @@ set supply_us = "$&supply_us"
 alterparam ten=20u
 reset
 tran 0.2u 200u 0 20n
+let vbc = v(xdut.na) - v(pbp)
+wrdata kick_en.dat v(vdd) v(xdut.xstart.kick) vbc
 let err = abs(v(vref) - v(vref)[length(time)-1])
 meas tran en_last when err=1m cross=last
 let en_us = (en_last - 20u)*1e6

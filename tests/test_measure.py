@@ -43,6 +43,65 @@ def test_settle_takes_the_slower_start_in_both_orders():
     assert measure.settle({"supply_start_us": 4.0, "en_start_us": 11.0}) == {"settle_us": 11.0}
 
 
+def test_kick_episodes_counts_each_pulse():
+    vdd = [1.2] * 9
+    assert measure.kick_episodes(vdd, [0, 1.2, 1.2, 0, 0, 1.2, 0, 1.1, 0]) == 3
+    assert measure.kick_episodes(vdd, [0] * 9) == 0
+    assert measure.kick_episodes(vdd, [1.2] * 9) == 1
+
+
+def test_kick_episodes_thresholds_follow_the_supply():
+    # 0.65 v is above half of 1.2 v but under half of 1.32 v; a dip to 0.4 v ends a pulse only at 1.32 v
+    kick = [0, 0.65, 0.4, 0.65, 0]
+    assert measure.kick_episodes([1.2] * 5, kick) == 1
+    assert measure.kick_episodes([1.32] * 5, [0, 0.7, 0.3, 0.7, 0]) == 2
+    assert measure.kick_episodes([1.32] * 5, kick) == 0
+
+
+def test_kick_episodes_ignore_the_unpowered_ramp():
+    vdd = [0.1, 0.2, 0.25, 0.6, 1.2, 1.2]
+    kick = [0.1, 0.2, 0.0, 0.6, 1.2, 0.0]
+    assert measure.kick_episodes(vdd, kick) == 1
+    with pytest.raises(measure.BenchError):
+        measure.kick_episodes(vdd, kick[:-1])
+
+
+def test_kick_figures_take_the_worst_start_in_both_orders():
+    few = ([0, 1e-7], [1.2, 1.2], [1.2, 0.0], [0.05, 0.42])
+    many = ([0, 1e-7, 2e-7], [1.2] * 3, [1.2, 0.0, 1.2], [-0.3, 0.12, 0.1])
+    for starts in ([few, many], [many, few]):
+        figures = measure.kick_figures(starts)
+        assert figures["kick_episodes"] == 2
+        assert figures["q1_vbc_max_mv"] == pytest.approx(420.0)
+    with pytest.raises(measure.BenchError):
+        measure.kick_figures([])
+
+
+def test_read_traces_known_file(tmp_path):
+    write_start(tmp_path / "start.dat", [0.5, 1.2], [1.0, 0.1], [0.3, -0.1])
+    time, vdd, kick, vbc = measure.read_traces(tmp_path / "start.dat", 3)
+    assert time == pytest.approx([0, 1e-7])
+    assert vdd == [0.5, 1.2] and kick == [1.0, 0.1] and vbc == [0.3, -0.1]
+
+
+def test_read_traces_refuses_bad_files(tmp_path):
+    with pytest.raises(measure.BenchError):
+        measure.read_traces(tmp_path / "missing.dat", 3)
+    cases = {
+        "garbled": "0 1 0 x 0 1\n1e-7 1 1e-7 1 1e-7 1\n",
+        "short": "0 1 0 1\n1e-7 1 1e-7 1\n",
+        "skewed": "0 1 0 1 0 1\n1e-7 1 2e-7 1 1e-7 1\n",
+        "backwards": "1e-7 1 1e-7 1 1e-7 1\n0 1 0 1 0 1\n",
+        "single": "0 1 0 1 0 1\n",
+        "infinite": "0 1 0 inf 0 1\n1e-7 1 1e-7 1 1e-7 1\n",
+    }
+    for name, text in cases.items():
+        path = tmp_path / f"{name}.dat"
+        path.write_text(text)
+        with pytest.raises(measure.BenchError):
+            measure.read_traces(path, 3)
+
+
 @pytest.mark.parametrize("phase, margin", [
     (-120.0, 60.0),
     (55.6, 124.4),
@@ -97,14 +156,28 @@ def run_command(tmp_path, command, log):
                           env=env, capture_output=True, text=True)
 
 
-def test_command_prints_the_figure(tmp_path):
+def write_start(path, vdd, kick, vbc, step=1e-7):
+    rows = [f"{n * step:.6e} {a} {n * step:.6e} {b} {n * step:.6e} {c}" for n, (a, b, c) in enumerate(zip(vdd, kick, vbc))]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_command_prints_the_figures(tmp_path):
+    write_start(tmp_path / "kick_supply.dat", [1.2] * 4, [0, 1.2, 0, 0], [-0.2, 0.31, 0.1, 0.0])
+    write_start(tmp_path / "kick_en.dat", [1.2] * 6, [0, 1.2, 0, 1.2, 0, 0], [-0.5, 0.2, 0.25, 0.1, 0.0, 0.0])
     result = run_command(tmp_path, "settle", "supply_start_us = 11.4\nen_start_us = 13.4\n")
     assert result.returncode == 0
-    assert result.stdout == "settle_us = 13.4\n"
+    assert result.stdout == "settle_us = 13.4\nkick_episodes = 2\nq1_vbc_max_mv = 310\n"
 
 
 def test_command_fails_without_a_log(tmp_path):
     assert run_command(tmp_path, "settle", None).returncode != 0
+
+
+def test_command_fails_without_the_start_traces(tmp_path):
+    write_start(tmp_path / "kick_supply.dat", [1.2] * 4, [0, 1.2, 0, 0], [0.0] * 4)
+    result = run_command(tmp_path, "settle", "supply_start_us = 11.4\nen_start_us = 13.4\n")
+    assert result.returncode != 0
+    assert result.stdout == ""
 
 
 def test_command_fails_on_a_missing_figure(tmp_path):
