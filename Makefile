@@ -76,6 +76,23 @@ main: engine
 	grep -E '^(die_c|flag_code[0-9]+) = ' $(FUNCTION_LOG)
 	cat $(FUNCTION_POST)
 
+# slow supply ramps of the core, the whole circuit on a 10 ms ramp with one mismatch seed at slow,
+# and the reference against the engine's wait at fast, kept out of CI for their length. Every run
+# is made, and a failure is reported at the end.
+SLOW_CONFIG := signoff/slow/ramps.toml
+SLOW_LOG := build/slow_ramps.log
+
+.PHONY: slow-ramps
+slow-ramps: engine
+	mkdir -p build
+	: > $(SLOW_LOG)
+	status=0; \
+	for corner in tt slow fast; do for bench in ramp_10ms ramp_100ms; do \
+		signoff sim $(SLOW_CONFIG) $$bench --corner $$corner >> $(SLOW_LOG) 2>&1 || status=1; done; done; \
+	signoff sim $(SLOW_CONFIG) ready_wait --corner fast >> $(SLOW_LOG) 2>&1 || status=1; \
+	signoff sim $(SLOW_CONFIG) circuit_10ms --corner slow --samples 2 -j 1 >> $(SLOW_LOG) 2>&1 || status=1; \
+	cat $(SLOW_LOG); exit $$status
+
 # unit tests of the project's own measurement code, then sign-off on every configuration
 .PHONY: test
 test: deps engine layout

@@ -1,0 +1,15 @@
+scitrip core, 100 ms supply ramp with en tied to vdd
+
+.param tramp=100m ten=1p
+.include $ROOT/benches/ramp.inc
+
+.control
+set num_threads=1
+* trtol=1 because with the default of 7 the step control runs into the kick's fast edge at the
+* full step, and the npn model then stops with 'timestep too small' (q1 at tt, vdd near 0.52 V)
+option method=gear reltol=1e-4 itl4=500 trtol=1
+save vdd vref ready
+tran 1u 101m 0 1u
+wrdata ramp.dat v(vdd) v(vref) v(ready)
+.endc
+.end

@@ -117,7 +117,7 @@ done a comp-switched current lowers the falling threshold by about 1 mV.
 | rtl/ | cal_engine.sv and its d_cosim wrapper |
 | benches/ | ngspice decks and the command benches' scripts (state.py holds the start-up-then-Newton machinery they share); benches/block/ holds block-level decks whose biases come from kit diodes fed by current sources, and which judge no row |
 | sizing/ | gm/ID sweep deck and sizing scripts, the ladder generator |
-| signoff/ | scitrip.toml (the specification's rows and the project's own), crossings.toml (supply ramps, supply steps and operating points at the corners and crossings), core.toml (the drawn blocks of the core), the locked limits and the pending list |
+| signoff/ | scitrip.toml (the specification's rows and the project's own), crossings.toml (supply ramps, supply steps and operating points at the corners and crossings), core.toml (the drawn blocks of the core), the locked limits and the pending list; slow/ramps.toml holds the benches run by hand outside CI (`make slow-ramps`) |
 | tests/ | unit tests of the measurement and sizing code; tests/cases/ holds the project's own test inputs |
 | layout/ | the layout scripts of the resistor array, the tap tree, the reference with its OTA and the start-up (`make layout`, `make layout-png`) |
 | doc/ | design review table, design notes, the changes to the plan after the second circuit, the operating-point tables (written by doc/operating_points.py), the README's results table (written by doc/results.py) and layout pictures |
@@ -137,6 +137,13 @@ minutes of CPU):
 Unit tests and the whole sign-off on every configuration, then the pending list:
 
     make test
+
+The slow supply ramps of the core (10 ms and 100 ms, en tied high) at tt, slow and fast, the
+whole circuit on a 10 ms ramp with two mismatch seeds at slow, and the reference against the
+engine's wait at fast take hours of CPU, so they are run by hand and not in CI. Their figures are
+in the design notes:
+
+    make slow-ramps
 
 `make tables` builds the gm/ID tables for `python3 sizing/size_blocks.py`, and `make ladder`
 rewrites analog/ladder.sp from the unit counts in sizing/ladder.py.
