@@ -453,9 +453,10 @@ computed, not run.
        near 135 us at slow.
      - medium
      - Not changed. The transistor start-up bench settles in 48 us to 67 us at every corner.
-       Kick episodes and Q1's Vbc are not counted yet.
-     - ``startup`` (10 seeds at every corner); kick count listed in ``signoff/pending``
-       (startup-kicks).
+       It also counts kick episodes and reads Q1's largest Vbc: one kick in every start of the
+       10 seeds at tt, slow and fast, and Vbc at most 199 mV at tt and 414 mV at slow, while at
+       fast the junction is never forward-biased (schematic).
+     - ``startup`` and ``startup_kicks`` (10 seeds at every corner).
    * - N4
      - On 10 ms and 100 ms ramps with en tied high the search runs at about 1.02 V to 1.07 V,
        where vdd - vref is below the 0.6 V on which the comparator's headroom was set (hand).
