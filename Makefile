@@ -76,7 +76,7 @@ main: engine
 	grep -E '^(die_c|flag_code[0-9]+) = ' $(FUNCTION_LOG)
 	cat $(FUNCTION_POST)
 
-# slow supply ramps of the core, the whole circuit on a 10 ms ramp with one mismatch seed at slow,
+# slow supply ramps of the core, the whole circuit on a 10 ms ramp with two mismatch seeds at slow,
 # and the reference against the engine's wait at fast, kept out of CI for their length. Every run
 # is made, and a failure is reported at the end.
 SLOW_CONFIG := signoff/slow/ramps.toml

@@ -3,6 +3,8 @@ scitrip whole circuit on a 10 ms supply ramp with en tied high, then the offset 
 * through vref behind a ladder-like impedance, as in the offset bench
 
 .param tramp=10m
+* the b sources read these by name: a sum in braces inside their expressions gave wrong values
+.param clock_stop={tramp + 602u} input_start={tramp + 610u}
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 ven en_pin 0 pwl(0 0 {tramp} {vdd})
 ren en_pin en 1k
@@ -14,11 +16,11 @@ rc2 code2 0 1k
 
 * clock stopped low 600 us after the ramp
 vclk clk_free 0 pulse(0 {vdd} 5u 10n 10n 4.99u 10u)
-bclk clk_pin 0 v = v(clk_free) * (time < {tramp + 602u})
+bclk clk_pin 0 v = v(clk_free) * (time < clock_stop)
 rclk clk_pin clk 1k
 
 * input: vref - 4 mV until 610 us after the ramp, then up by 20 uV/us to vref + 4 mV
-btap tap_src 0 v = v(vref) - 4m + 8m * min(max((time - {tramp + 610u}) / 400u, 0), 1)
+btap tap_src 0 v = v(vref) - 4m + 8m * min(max((time - input_start) / 400u, 0), 1)
 rtap tap_src tap_in 800k
 
 xcore en code0 code1 code2 code3 tap vref pbp pbf pbf ready vdd 0 core
@@ -54,8 +56,7 @@ let done_ms = done_at * 1e3
 echo "ready_ms = $&ready_ms"
 echo "done_ms = $&done_ms"
 
-let start = 10m + 610u
-meas tran trip_at when v(comp)=$&half rise=1 td=$&start
+meas tran trip_at when v(comp)=$&half rise=1 td=10.61m
 let read_at = trip_at - 2u
 meas tran input_at_trip find v(tap_in) at=$&read_at
 meas tran vref_at_trip find v(vref) at=$&read_at

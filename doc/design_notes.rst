@@ -67,7 +67,64 @@ Supply-good threshold
    supply) and at 0.84 V at 1/1 um. At 0.3/2 um it trips at 0.98 V at tt and 1.02 V at slow on a
    400 us ramp. On the 1 us ramp of the calibration bench, ready still rises about 0.3 us before
    vdd reaches 1.08 V, because vref is not up yet and the PMOS sees most of vdd. The engine's
-   16-cycle wait covers that ramp; slower ramps are listed in ``signoff/pending``.
+   16-cycle wait covers that ramp (see the next note). Slower ramps are under "Slow supply ramps".
+
+ready ahead of the reference at fast
+   At fast on a 1 us ramp ready rises while vref still sits about 2 mV from its calibrated value.
+   ``benches/ready_wait.sp`` is the offset bench with ready and cal saved, run by hand with
+   ``signoff sim signoff/slow/ramps.toml ready_wait --corner fast`` (schematic, no mismatch, 4.0
+   minutes of CPU). Counted from vdd reaching 1.08 V, ready rose at 40.1 us with vref 2.03 mV
+   high, vref stayed within 1 mV of its calibrated value from 43.1 us, and the search started
+   (cal high) at 214.2 us with vref 1.2 uV from that value. The residual after calibration was
+   0.27 mV. The wait therefore covers the early ready with about 170 us to spare.
+
+Slow supply ramps
+   The core was run by hand on supply ramps with en tied high (``make slow-ramps``, decks
+   ``benches/ramp_10ms.sp`` and ``benches/ramp_100ms.sp``, schematic, no mismatch, trtol=1 as
+   described under "Kick cycling at low supply"). vref is the value at the end of the run, and its
+   error is read where ready rises.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Ramp
+        - Corner
+        - ready rises
+        - ready at (V)
+        - vref (V)
+        - vref error at ready (mV)
+        - CPU (min)
+      * - 10 ms
+        - tt
+        - 1
+        - 1.027
+        - 0.4745
+        - 0.33
+        - 8.0
+      * - 10 ms
+        - slow
+        - 1
+        - 1.031
+        - 0.4764
+        - 0.37
+        - 7.2
+      * - 10 ms
+        - fast
+        - 1
+        - 1.033
+        - 0.4705
+        - 0.69
+        - 6.6
+
+   The 100 ms ramp stopped in Q1 at tt (see "Kick cycling at low supply") and was not run at
+   slow or fast.
+
+   The whole circuit was run on a 10 ms ramp with en tied high (``benches/circuit_10ms.sp``, the
+   offset bench's arrangement, schematic) at slow, where vdd - vref is least while the search
+   runs, with two mismatch seeds (26 minutes of CPU each). ready rose at 1.014 V and 1.043 V, the
+   search ran from 1.033 V and 1.062 V (cal high) to done at 1.056 V and 1.080 V, and the trim
+   codes were 27 and 19. Read at 1.08 V after the ramp, the residual offsets were 0.034 mV and
+   0.018 mV.
 
 Comparator and trim DAC
 -----------------------
@@ -155,6 +212,13 @@ Engine timing reading
    then decides every bit on stale data. The comparator must settle within one clock period after a
    trial, which the transistor comparator does (8.7 us at 0.3 mV overdrive at tt).
 
+Sum in braces inside a b source
+   The whole-circuit ramp deck first wrote its input ramp as ``(time - {tramp + 610u})``. ngspice
+   put the sum into the b source's expression without parentheses, which gave time - tramp + 610u,
+   so the input reached its top at 9.79 ms, before the window where the offset is read, and the
+   comparator never rose in that window. The calibration figures of that run stand, but it read
+   no residual. The deck now gives each sum its own parameter, which the b sources read by name.
+
 Second circuit
 --------------
 
@@ -208,11 +272,18 @@ Singular matrix at the unpowered point
    accepted in transient decks only and refused in the Newton-only decks.
 
 Kick cycling at low supply
-   On a 10 ms ramp at tt the run stops in Q1 at 4.48 ms, with vdd at 0.53 V. There the loop cannot
-   hold itself, so each kick ends, the mirror falls back, and the kick starts again about every
-   20 us. With the run stored only from 4.3 ms the same stretch finishes, so the stop depends on
-   the step sequence. On the version with the fold zeros and 12 pF at pbf the same ramp, run with a
-   100 ns step cap, stops in Q1 at 4.35 ms (vdd 0.52 V). Open; listed in ``signoff/pending``.
+   Near 0.5 V the loop cannot hold itself, so each kick ends, the mirror falls back and the kick
+   starts again, about every 9 us at tt. On a 10 ms ramp at tt with a 100 ns step cap the run
+   stopped in Q1 at 4.35 ms (vdd 0.52 V). A run that saved Q1's nodes and currents showed the stop
+   as the kick rose through about 0.21 V on a full 100 ns step, with Q1 carrying under 1 pA (Vbe
+   0.26 V, Vbc -0.2 V). At its default trtol of 7, ngspice's truncation-error control had not
+   shortened the step ahead of the kick's fast edge, and Newton then failed in Q1 at every shorter
+   step down to 1e-19 s. With abstol=1e-11, with KLU and with the default iteration limit the run
+   stopped the same way between 4.27 ms and 4.54 ms. With trtol=1 the step falls to about 20 ns on
+   each kick edge by itself, and the 10 ms ramp finishes with 4% more time points, so the slow-ramp
+   decks set trtol=1. The 100 ms ramp at tt, with trtol=1 and a 1 us cap, still stopped in Q1 at
+   35.2 ms (vdd 0.42 V), where the step had already come down to about 100 ns, so there the step
+   control is not the whole cause. Open; listed in ``signoff/pending``.
 
 Offset read at the edge's kick
    See "Offset at 110 C" above: with the previous comparator and reference, tap and vref read at

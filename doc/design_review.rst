@@ -461,8 +461,10 @@ computed, not run.
      - On 10 ms and 100 ms ramps with en tied high the search runs at about 1.02 V to 1.07 V,
        where vdd - vref is below the 0.6 V on which the comparator's headroom was set (hand).
      - medium
-     - Not changed.
-     - Listed in ``signoff/pending`` (slow-ramps).
+     - Not changed. On a 10 ms ramp at slow with two mismatch seeds the search ran from 1.033 V
+       and 1.062 V and left residuals of 0.034 mV and 0.018 mV at 1.08 V (schematic, run by hand).
+     - ``circuit_10ms`` in ``signoff/slow/ramps.toml`` (by hand); the 100 ms ramp is listed in
+       ``signoff/pending`` (slow-ramps).
    * - N5
      - The fold copies do not see their diodes' drain voltages (0.1 V to 0.28 V apart), so the
        fold ratio is off by 2% to 5.5%, moving the code-8 trip by about 4 C and compressing the
