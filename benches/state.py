@@ -40,6 +40,9 @@ STOP_LINES = (
     "dc simulation(s) aborted",
     "error: incomplete or empty netlist",
 )
+# klu names the node where the jacobian turns singular at the comparator's fold, where sparse 1.3
+# only runs out of iterations; with the stop it is the same stop
+SINGULAR_AT_STOP = "warning: singular matrix:"
 SWEEP_FILE = "sweep.txt"
 # a point where plain newton stops can sit on a fold of the solution; steps of 0.05 jump it where 0.01 do not
 RETRY_STEPS = (0.05, 0.01)
@@ -168,7 +171,9 @@ def read_table(path, columns, count):
 
 def stopped_only(lines):
     """True when every fault line of a log is the solver stopping a dc sweep."""
-    return bool(lines) and all(line.lower() in STOP_LINES for line in lines)
+    lowered = [line.lower() for line in lines]
+    return any(line in STOP_LINES for line in lowered) and all(
+        line in STOP_LINES or line.startswith(SINGULAR_AT_STOP) for line in lowered)
 
 
 def partial_table(path, columns, start, step):

@@ -553,6 +553,14 @@ Shorted npn dummies and the operating point
    gives vref 0.47442 V and a phase margin of 64.7 degrees, against 0.47442 V and 64.9 degrees on
    the schematic.
 
+Self-heating in the extracted core
+   The schematic turns the npn13G2's self-heating off (it is nil at 40 nA a unit), but an
+   extraction carries no model switch, so every extracted bipolar ran with the kit's default,
+   self-heating on. With the new comparator the whole-circuit trip sweep at tt then stopped at its
+   first operating point with "The temperature limiting function received NaN" and a singular
+   matrix, under KLU and under Sparse 1.3 alike. ``layout/simulated.py`` now gives every kept
+   npn13G2 the schematic's ``selft=0``.
+
 Fill-in of the extracted core
    A start-up transient of the extracted core ran about 50 times slower than the schematic's. Its
    Newton iterations and time points were the same, and the time went into factoring: with

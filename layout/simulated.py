@@ -1,4 +1,5 @@
-"""The drawn core's netlist for simulation: Magic's extraction without its shorted npn dummies."""
+"""The drawn core's netlist for simulation: Magic's extraction without its shorted npn dummies, and
+with the schematic's self-heating setting on every npn13G2."""
 import argparse
 import pathlib
 import sys
@@ -8,6 +9,9 @@ import sys
 # operating point of the core. such a device carries no current and its capacitances sit between
 # one net and itself, so leaving it out changes nothing else
 NPN = "npn13g2"
+# the schematic turns self-heating off (it is nil at 40 na a unit), and an extraction carries no
+# model switch, so the kit's default would turn it back on
+SELF_HEATING_OFF = "selft=0"
 
 
 class NetlistError(Exception):
@@ -30,6 +34,16 @@ def shorted_npn(line):
     return model.lower() == NPN and len(nets) == 4 and len(set(nets)) == 1
 
 
+def with_schematic_settings(line):
+    fields = line.split()
+    if not fields or not fields[0].upper().startswith("X"):
+        return line
+    _, model = terminals(fields)
+    if model.lower() != NPN or any(field.lower().startswith("selft=") for field in fields):
+        return line
+    return f"{line} {SELF_HEATING_OFF}"
+
+
 def without_dummies(text):
     lines = text.splitlines()
     if not any(line.lower().startswith(".subckt ") for line in lines):
@@ -38,11 +52,12 @@ def without_dummies(text):
         raise NetlistError("no .ends line")
     if any(line.startswith("+") for line in lines):
         raise NetlistError("continued lines are not read")
-    kept = [line for line in lines if not shorted_npn(line)]
+    kept = [with_schematic_settings(line) for line in lines if not shorted_npn(line)]
     dropped = len(lines) - len(kept)
     if not any(NPN in line.lower() for line in kept):
         raise NetlistError("no npn13G2 left")
-    header = [f"* written by layout/simulated.py from Magic's extraction, {dropped} shorted npn13G2 dummies left out"]
+    header = [f"* written by layout/simulated.py from Magic's extraction, {dropped} shorted npn13G2 dummies left out,"
+              f" {SELF_HEATING_OFF} on the others as in the schematic"]
     return "\n".join(header + kept) + "\n", dropped
 
 

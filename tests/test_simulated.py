@@ -27,6 +27,17 @@ def test_only_npn_with_one_net_on_every_terminal_go():
     assert kept == ["X2", "X3", "X4", "X6", "Cw0"]
 
 
+def test_kept_npn_get_the_schematic_self_heating_setting():
+    text, _ = simulated.without_dummies(NETLIST)
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("X")}
+    assert lines["X2"] == "X2 pbp xref_q1b vss vss npn13g2 nx=1 selft=0"
+    assert lines["X6"].endswith("selft=0")
+    assert "selft" not in lines["X3"] and "selft" not in lines["X4"]
+    again, _ = simulated.without_dummies(NETLIST.replace("X2 pbp xref_q1b vss vss npn13g2 nx=1",
+                                                         "X2 pbp xref_q1b vss vss npn13g2 nx=1 selft=1"))
+    assert "X2 pbp xref_q1b vss vss npn13g2 nx=1 selft=1\n" in again
+
+
 def test_written_netlist_says_what_wrote_it():
     text, _ = simulated.without_dummies(NETLIST)
     assert text.startswith("* written by layout/simulated.py")

@@ -145,6 +145,15 @@ def test_only_the_solver_stop_counts_as_a_stop():
     assert not state.stopped_only([])
 
 
+def test_singular_matrix_counts_only_beside_a_stop():
+    singular = "Warning: singular matrix:  check node n.xdut.xcore.x11.nsg13_lv_pmos#GP"
+    stop = ["Error: The operating point could not be simulated successfully.",
+            "doAnalyses: Too many iterations without convergence", "dc simulation(s) aborted"]
+    assert state.stopped_only([singular] + stop)
+    assert not state.stopped_only([singular])
+    assert not state.stopped_only([singular, "Warning: vc3: has no value, DC 0 assumed"])
+
+
 def test_joined_keeps_the_first_sweep_before_the_window_in_both_directions():
     up = {"sweep": [50.0, 50.25, 50.5, 50.75], "v": [1, 2, 3, 4]}
     fine = {"sweep": [50.25, 50.26, 50.27], "v": [20, 21, 22]}
