@@ -7,7 +7,6 @@ writes its own copy of the netlist with a current source on node a inside the co
 schematic and a flat extracted core both carry, and reads how node a, the ptat gate and vref ring
 and recover after a positive and then a negative pulse.
 """
-import math
 import pathlib
 import re
 import sys
@@ -15,7 +14,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 from fold_loop import FLAT, subckt_span  # noqa: E402
-from measure import BenchError, intended_state  # noqa: E402
+from measure import BenchError, intended_state, numeric_row  # noqa: E402
 from state import deck, report, signoff_env, simulate  # noqa: E402
 
 # node a as a net of the core in the schematic and the drawn core, or as the reference's inner node
@@ -91,14 +90,7 @@ def read_trace(path, columns):
         raise BenchError(f"{path.name} has no column {missing[0]}")
     trace = {column: [] for column in ("time", *columns)}
     for row in rows[1:]:
-        if len(row) != len(names):
-            raise BenchError(f"{path.name} has a short row: {' '.join(row)}")
-        try:
-            values = [float(value) for value in row]
-        except ValueError:
-            raise BenchError(f"{path.name} holds a reading that is not a number") from None
-        if not all(math.isfinite(value) for value in values):
-            raise BenchError(f"{path.name} holds a reading that is not finite")
+        values = numeric_row(path, row, len(names))
         for column in trace:
             trace[column].append(values[names.index(column)])
     times = trace["time"]

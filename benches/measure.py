@@ -243,6 +243,19 @@ def startup(found, folder):
     return {**settle(found), **kick_figures(starts)}
 
 
+def numeric_row(path, row, width):
+    """One row of a table of readings, every one a finite number."""
+    if len(row) != width:
+        raise BenchError(f"{path.name} has a short row: {' '.join(row)}")
+    try:
+        values = [float(value) for value in row]
+    except ValueError:
+        raise BenchError(f"{path.name} holds a reading that is not a number") from None
+    if not all(math.isfinite(value) for value in values):
+        raise BenchError(f"{path.name} holds a reading that is not finite")
+    return values
+
+
 def read_loop(path, names=LOOP_VECTORS):
     """The frequency and complex probe readings of a wrdata file written with wr_vecnames and wr_singlescale.
 
@@ -265,14 +278,7 @@ def read_loop(path, names=LOOP_VECTORS):
         columns[name] = header.index(name)
     table = {"frequency": [], **{name: [] for name in names}}
     for row in lines[1:]:
-        if len(row) != len(header):
-            raise BenchError(f"{path.name} has a short row: {' '.join(row)}")
-        try:
-            values = [float(value) for value in row]
-        except ValueError:
-            raise BenchError(f"{path.name} holds a reading that is not a number") from None
-        if not all(math.isfinite(value) for value in values):
-            raise BenchError(f"{path.name} holds a reading that is not finite")
+        values = numeric_row(path, row, len(header))
         table["frequency"].append(values[0])
         for name, column in columns.items():
             table[name].append(complex(values[column], values[column + 1]))
