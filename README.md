@@ -150,5 +150,11 @@ in the design notes:
 
     make slow-ramps
 
+The whole circuit's input-referred noise at the code-8 trip, an estimate from .noise on the
+schematic core at tt, slow and fast (it bounds no row, and at fast it has no operating point), is
+also run by hand:
+
+    make noise-estimate
+
 `make tables` builds the gm/ID tables for `python3 sizing/size_blocks.py`, and `make ladder`
 rewrites analog/ladder.sp from the unit counts in sizing/ladder.py.
