@@ -44,8 +44,10 @@ STOP_LINES = (
 # only runs out of iterations; with the stop it is the same stop
 SINGULAR_AT_STOP = "warning: singular matrix:"
 SWEEP_FILE = "sweep.txt"
-# a point where plain newton stops can sit on a fold of the solution; steps of 0.05 jump it where 0.01 do not
-RETRY_STEPS = (0.05, 0.01)
+# a point where plain newton stops can sit on a fold of the solution, and whether a step lands past
+# it depends on where the grid falls: on the extracted core at tt, 0.05 and 0.01 stopped at the
+# trip where 0.1 and 0.02 got through
+RETRY_STEPS = (0.05, 0.01, 0.1, 0.02)
 FINE_BEFORE = 0.5
 
 

@@ -542,3 +542,11 @@ Comparator on quarter-unit copies, not kept
    retry at 57 C found no operating point with plain Newton, 500 iterations a point, or gmin and
    source stepping. The comparator of the previous run is kept, and the redesign waits on its own
    branch until the sweep gets through it.
+
+Trip sweep stopped at the fold
+   In the clean-clone CI run of 3977788 the whole-circuit trip sweep at tt on the extracted core
+   stopped at 57.65 C in its first sweep and in both retries (0.05 C and 0.01 C steps), where the
+   comparator's hysteresis folds the solution. From the same state, steps of 0.1, 0.2, 0.03 and
+   0.02 C got through to 90 C and 0.07 C stopped at 57.63 C, so whether a step lands past the fold
+   depends on where the grid falls. The sweeps now retry with 0.1 C and 0.02 C steps as well, and
+   every point of every retry is still checked for the intended state.

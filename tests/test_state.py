@@ -196,7 +196,7 @@ def test_covered_sweep_retries_downwards_and_fails_when_every_retry_stops(monkey
     monkeypatch.setattr(state, "run_sweep", fake)
     with pytest.raises(BenchError):
         state.covered_sweep("run", "down", lambda *sweep: "", ("v",), 110.0, 30.0, -0.25, lambda part: None)
-    assert [name for name, start, step in calls] == ["down", "down_retry1", "down_retry2"]
+    assert [name for name, start, step in calls] == ["down", "down_retry1", "down_retry2", "down_retry3", "down_retry4"]
     assert calls[1][1:] == (pytest.approx(105.75), pytest.approx(-0.05))
     assert calls[2][2] == pytest.approx(-0.01)
 
