@@ -242,6 +242,10 @@ def covered_sweep(folder, name, write, columns, start, stop, step, check):
         if not stopped:
             return table
         first = part["sweep"][-1] - direction * FINE_BEFORE
+        if attempt < len(RETRY_STEPS):
+            # the next retry's steps must tile the rest of the sweep
+            following = RETRY_STEPS[attempt]
+            first = stop - direction * math.ceil(direction * (stop - first) / following - 1e-9) * following
     raise BenchError(f"{name}: every retry stopped, the last at {table['sweep'][-1]:g}")
 
 

@@ -29,7 +29,8 @@ inside `make test` on a clean clone (`.ci/run`), and the table was written from 
 extracted layout. The whole core is drawn (`doc/layout_core.png`), and the detector's and the
 core's configurations simulate its extraction (`make extracted`, Magic's netlist without the shorted
 npn dummies); the comparator, trim DAC and interface are schematics, joined to the core by
-estimated wire loads. The crossings' configuration runs the core's schematic. Nothing here comes
+estimated wire loads. signoff labels a deck's rows "configured", which here means the same
+netlists. The crossings' configuration runs the core's schematic. Nothing here comes
 from a model yet. A range is the least and greatest figure over the
 mismatch seeds. A limit marked stretch gates nothing.
 
