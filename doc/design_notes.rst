@@ -550,3 +550,12 @@ Trip sweep stopped at the fold
    0.02 C got through to 90 C and 0.07 C stopped at 57.63 C, so whether a step lands past the fold
    depends on where the grid falls. The sweeps now retry with 0.1 C and 0.02 C steps as well, and
    every point of every retry is still checked for the intended state.
+
+Singular matrix at the unpowered point under KLU
+   In the clean-clone CI run of d3dbe8a, the start-up and offset decks, which solve their first
+   point with the supply at 0 V, noted a singular matrix at the start-up's node s1 under KLU in 7
+   of their 50 runs (offset slow seeds 5 and 6, start-up slow seeds 3 and 6, tt seeds 1, 8 and 9),
+   and a design-time calibration run at fast noted one at a ladder node; gmin stepping then
+   completed the point and the rows were met. The cause at that node is not found yet. The 9 of 30
+   mismatch seeds of the core's trip that stopped under KLU (extracted ladder node net_74_7_83)
+   are listed with the stretch rows.
