@@ -518,7 +518,8 @@ Fill-in of the extracted core
    The loop bench gives the same phase margin (64.688 degrees at tt) with either solver.
 
 Extracted core at the three corners
-   ``signoff sim`` on the extracted core (design-time runs of each bench at one corner) gave a
+   ``signoff sim`` on the extracted core (design-time runs of each bench at one corner, with the
+   kit's self-heating still on, before the fix below) gave a
    code-8 trip of 57.63 C, 59.28 C and 56.63 C (tt, slow, fast) against 57.62 C, 59.28 C and
    56.62 C on the schematic, loop phase margins of 64.7, 62.7 and 69.8 degrees, fold-loop phase
    margins of 61.2, 62.7 and 51.9 degrees and fold gain margins of 10.7, 10.2 and 11.7 dB. The

@@ -198,6 +198,10 @@ def test_covered_sweep_retries_downwards_and_fails_when_every_retry_stops(monkey
         state.covered_sweep("run", "down", lambda *sweep: "", ("v",), 110.0, 30.0, -0.25, lambda part: None)
     assert [name for name, start, step in calls] == ["down", "down_retry1", "down_retry2", "down_retry3", "down_retry4"]
     assert calls[1][1:] == (pytest.approx(105.75), pytest.approx(-0.05))
+    # every retry starts on its own step's grid from the stop, at or before the point it backs off to
+    for name, start, step in calls[1:]:
+        steps = (30.0 - start) / step
+        assert steps == pytest.approx(round(steps))
     assert calls[2][2] == pytest.approx(-0.01)
 
 
