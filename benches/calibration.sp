@@ -14,7 +14,8 @@ cdone done 0 50f
 .control
 set num_threads=1
 * up to 500 iterations a time point: with the default the npn model stalls at some comparator edges
-option method=gear reltol=1e-4 itl4=500
+* 1 tohm at every node, because at the unpowered first point the nodes inside off stacks have no other pivot
+option method=gear reltol=1e-4 itl4=500 rshunt=1e12
 save v(vdd) v(done) v(xdut.ready) v(rst_n)
 tran 0.5u 900u
 let half = v(vdd)[length(time)-1] / 2

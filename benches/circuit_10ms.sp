@@ -41,7 +41,8 @@ ccomp comp 0 20f
 .control
 set num_threads=1
 * trtol=1 as in the core's ramp decks, against the npn stall at the kick's edge
-option method=gear reltol=1e-4 itl4=500 trtol=1
+* 1 tohm at every node, because at the unpowered first point the nodes inside off stacks have no other pivot
+option method=gear reltol=1e-4 itl4=500 trtol=1 rshunt=1e12
 save v(vdd) v(ready) v(cal) v(done) v(comp) v(tap_in) v(vref) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 tran 1u 11.02m 0 100n
 let half = v(vdd)[length(time)-1] / 2

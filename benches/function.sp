@@ -38,7 +38,8 @@ set num_threads=1
 * up to 500 iterations a time point: with the default the npn model stalls at some comparator edges
 * currents here run from picoamps to a microamp; with the default abstol and chgtol the npn model
 * stopped at a code edge at slow ('timestep too small' in q1)
-option method=gear reltol=1e-4 itl4=500 abstol=1e-13 chgtol=1e-16
+* 1 tohm at every node, because at the unpowered first point the nodes inside off stacks have no other pivot
+option method=gear reltol=1e-4 itl4=500 abstol=1e-13 chgtol=1e-16 rshunt=1e12
 save v(vdd) v(flag) v(done) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4) v(xdut.trim5) v(xdut.vref) v(xdut.tap) v(xdut.comp) v(xdut.xcmp.hold)
 tran 0.5u 1500u
 

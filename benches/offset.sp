@@ -32,7 +32,8 @@ ccomp comp 0 20f
 .control
 set num_threads=1
 * up to 500 iterations a time point: with the default the npn model stalls at some comparator edges
-option method=gear reltol=1e-4 itl4=500
+* 1 tohm at every node, because at the unpowered first point the nodes inside off stacks have no other pivot
+option method=gear reltol=1e-4 itl4=500 rshunt=1e12
 save v(vdd) v(done) v(comp) v(tap_in) v(vref) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 * the step is capped at 50 ns because the npn model stalled in the start-up's kick (3 of 10 seeds at slow)
 tran 0.5u 1020u 0 50n

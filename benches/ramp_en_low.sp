@@ -5,7 +5,8 @@ scitrip core, en held low through a 10 ms supply ramp and raised 1 ms after it
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4 itl4=500
+* 1 tohm at every node, because at the unpowered first point the nodes inside off stacks have no other pivot
+option method=gear reltol=1e-4 itl4=500 rshunt=1e12
 save vdd vref ready
 * the core is off until en rises, so a 100 ns cap costs little; the kick that follows needs it
 tran 1u 11.3m 0 100n

@@ -27,7 +27,8 @@ ccomp comp 0 20f
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4 itl4=500
+* 1 tohm at every node, because at the unpowered first point the nodes inside off stacks have no other pivot
+option method=gear reltol=1e-4 itl4=500 rshunt=1e12
 save v(vdd) v(done) v(comp) v(tap_in) v(vref) v(ready) v(cal)
 tran 0.5u 1020u 0 50n
 let half = v(vdd)[length(time)-1] / 2

@@ -21,7 +21,8 @@ cref vref 0 20f
 set num_threads=1
 * the step is capped at 20 ns because the npn model stalls where the kick turns the pair on (one mismatch seed of 30 at slow stopped at 72.9 us with 100 ns)
 * up to 500 iterations a time point: with the default the npn model stalls at some fast edges
-option method=gear reltol=1e-4 itl4=500
+* 1 tohm at every node, because at the unpowered first point the nodes inside off stacks have no other pivot
+option method=gear reltol=1e-4 itl4=500 rshunt=1e12
 save vref vdd en xdut.xstart.kick xdut.na pbp
 
 * supply ramp, en tied high

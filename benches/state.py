@@ -33,10 +33,12 @@ FALLBACKS = ("singular matrix", "gmin stepping", "source stepping")
 
 # plain newton can stop a long dc sweep inside the comparator's transition, at a point that moves with
 # the sweep's history; a fresh fine sweep across that point from the same state gets through
-STOPPED = "too many iterations without convergence"
+# klu can also abort the sweep on a singular jacobian at the fold (the core's mismatch seeds at tt)
+STOPPED = ("too many iterations without convergence", "matrix is singular")
 STOP_LINES = (
     "error: the operating point could not be simulated successfully.",
     "doanalyses: too many iterations without convergence",
+    "doanalyses: matrix is singular",
     "dc simulation(s) aborted",
     "error: incomplete or empty netlist",
 )
@@ -202,7 +204,7 @@ def run_sweep(folder, name, text, columns, start, stop, step):
         simulate(folder, name, text)
     except BenchError:
         log = (folder / f"{name}.log").read_text()
-        if STOPPED not in log.lower() or not stopped_only(faults(log)):
+        if not any(stop in log.lower() for stop in STOPPED) or not stopped_only(faults(log)):
             raise
         if not (folder / SWEEP_FILE).is_file():
             raise BenchError(f"{name}: the stopped sweep wrote no points") from None

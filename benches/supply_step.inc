@@ -20,7 +20,8 @@ cdone done 0 50f
 .control
 set num_threads=1
 * abstol and chgtol as in the function bench, for the npn model at small currents
-option method=gear reltol=1e-4 itl4=500 abstol=1e-13 chgtol=1e-16
+* 1 tohm at every node, because at the unpowered first point the nodes inside off stacks have no other pivot
+option method=gear reltol=1e-4 itl4=500 abstol=1e-13 chgtol=1e-16 rshunt=1e12
 save v(vdd) v(done) v(flag) v(xdut.vref)
 tran 0.5u 900u
 * logic levels are judged against half the lowest supply, 0.54 V

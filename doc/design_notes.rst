@@ -555,8 +555,14 @@ Trip sweep stopped at the fold
 Singular matrix at the unpowered point under KLU
    In the clean-clone CI run of d3dbe8a, the start-up and offset decks, which solve their first
    point with the supply at 0 V, noted a singular matrix at the start-up's node s1 under KLU in 7
-   of their 50 runs (offset slow seeds 5 and 6, start-up slow seeds 3 and 6, tt seeds 1, 8 and 9),
-   and a design-time calibration run at fast noted one at a ladder node; gmin stepping then
-   completed the point and the rows were met. The cause at that node is not found yet. The 9 of 30
-   mismatch seeds of the core's trip that stopped under KLU (extracted ladder node net_74_7_83)
-   are listed with the stretch rows.
+   of their 50 runs, and the run of bf6779a noted it in offset slow seeds 5 and 6. At that point
+   every transistor is off, and s1 to s4 sit inside the ready gate's NMOS stack with no conductance
+   but the off devices' leakage. Newton starts from the junctions' initial guesses, the resistor
+   model warns of voltages beyond its vmax (882 lines), and the pivot at s1 falls under KLU's
+   threshold in some runs. The same deck, run four times by hand from the copy of offset slow seed
+   5, noted the singular matrix each time, and once in an earlier run did not, so ngspice's outcome
+   there is not repeatable. With a 1 Tohm shunt at every node (rshunt, 1 pA at full supply) the
+   point solved by plain Newton in four runs out of four, with no warning. Every transient deck
+   that starts unpowered now carries it, as the trip sweep already did.
+   The 9 of 30 mismatch seeds of the core's trip that stopped under KLU (extracted ladder node
+   net_74_7_83) are listed with the stretch rows.

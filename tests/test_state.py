@@ -154,6 +154,15 @@ def test_singular_matrix_counts_only_beside_a_stop():
     assert not state.stopped_only([singular, "Warning: vc3: has no value, DC 0 assumed"])
 
 
+def test_singular_jacobian_abort_is_a_stop():
+    stop = ["Warning: singular matrix:  check node xdut.net_74_7_83",
+            "Error: The operating point could not be simulated successfully.",
+            "doAnalyses: matrix is singular", "dc simulation(s) aborted"]
+    assert state.stopped_only(stop)
+    assert not state.stopped_only(stop + ["Warning: vc3: has no value, DC 0 assumed"])
+    assert not state.stopped_only(["doAnalyses: matrix is singular", "Error: nokit model not found"])
+
+
 def test_joined_keeps_the_first_sweep_before_the_window_in_both_directions():
     up = {"sweep": [50.0, 50.25, 50.5, 50.75], "v": [1, 2, 3, 4]}
     fine = {"sweep": [50.25, 50.26, 50.27], "v": [20, 21, 22]}
@@ -246,3 +255,24 @@ def test_report_prints_figures_and_fails_on_an_error(capsys):
         raise BenchError("no sweep")
     assert state.report("bench", broken) == 1
     assert "bench: no sweep" in capsys.readouterr().err
+
+
+def test_run_sweep_keeps_the_points_before_a_singular_abort(tmp_path, monkeypatch):
+    log = ("Warning: singular matrix:  check node xdut.net_74_7_83\n"
+           "Error: The operating point could not be simulated successfully.\n"
+           "doAnalyses: matrix is singular\ndc simulation(s) aborted\n")
+    rows = " temp-sweep " + " ".join(COLUMNS) + "\n 27 1 2 3 4 5\n 27.5 1 2 3 4 5\n 28 1 2 3 4 5\n"
+
+    def fake(folder, name, text, newton_only=True):
+        (tmp_path / f"{name}.log").write_text(log)
+        (tmp_path / state.SWEEP_FILE).write_text(rows)
+        raise BenchError(f"{name}: failed")
+
+    monkeypatch.setattr(state, "simulate", fake)
+    table, stopped = state.run_sweep(tmp_path, "sweep", "", COLUMNS, 27.0, 90.0, 0.5)
+    assert stopped
+    assert table["sweep"] == [27.0, 27.5, 28.0]
+
+    log = log.replace("dc simulation(s) aborted", "Error: nokit.lib not found")
+    with pytest.raises(BenchError):
+        state.run_sweep(tmp_path, "sweep", "", COLUMNS, 27.0, 90.0, 0.5)
