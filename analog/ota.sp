@@ -10,11 +10,23 @@ xm2 out inm tail vss sg13_lv_nmos w=4u l=64u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xm3 x x vdd vdd sg13_lv_pmos w=4u l=32u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; half a flat unit at half its current, so x sits at pbf and the systematic offset cancels
 xm4 out x vdd vdd sg13_lv_pmos w=4u l=32u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; matches xm3
 
+* gate-leakage balance
+* at 110 c the pmos gates on pbf tunnel about 1.6 na into it, which the ota sinks by unbalancing its
+* pair (0.9 mV between a and b at fast), and the gates on x pass a matching current through the mirror.
+* a gate with no drain bias tunnels about 2.2 times as much as a saturated one, so 160 um2 here balances
+* the 288 um2 that pbf carries beyond xm3 and xm4, the trim dac's copy included
+xmx1 vdd x vdd vdd sg13_lv_pmos w=4u l=16u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; unit, source and drain on vdd
+xmx2 vdd x vdd vdd sg13_lv_pmos w=4u l=16u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; unit
+xmx3 vdd x vdd vdd sg13_lv_pmos w=2u l=16u ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; half unit
+
 * tail from a flat copy
 * the tail follows the mirror gate it drives, so it can never outgrow its own load;
 * the stacked diodes hold the copy's drain near the loads' so its current matches theirs
 xm5 ntc pbf vdd vdd sg13_lv_pmos w=4u l=32u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; half a flat unit
 xm8 ntc ntc nt vss sg13_lv_nmos w=1u l=16u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; level diode
 xm6 nt nt vss vss sg13_lv_nmos w=1u l=16u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; tail diode
-xm7 tail nt vss vss sg13_lv_nmos w=2u l=16u ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; twice the diode, one flat unit's current
+* the tail is two copies of the diode: a single 2/16 device ran 4% under and 9% over twice the diode's
+* current from fast to slow, which moved x up to 8 mV off pbf and the pair's drains with it
+xm7a tail nt vss vss sg13_lv_nmos w=1u l=16u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; copy of the diode
+xm7b tail nt vss vss sg13_lv_nmos w=1u l=16u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; copy of the diode, one flat unit's current in all
 .ends

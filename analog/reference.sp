@@ -111,7 +111,7 @@ xmo2c nbq n2c m2 vss sg13_lv_nmos w=1u l=16u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xml ltop pbp vdd vdd sg13_lv_pmos w=4u l=16u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; one ptat unit, ladder top 0.68 v at 110 c
 
 * power-down
-xmpd pbf en vdd vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; en low holds the mirror off, long l for little leakage at 110 c
+xmpd pbf en vdd vdd sg13_lv_pmos w=0.3u l=4u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; en low holds the mirror off; l = 4 um leaks 0.06 na into pbf at 110 c, 0.5 um leaked 0.36 na
 
 * compensation
 * each collector fold is a local loop with a gain near 18 and its second pole at the ptat gate (150 to 200 khz),

@@ -80,7 +80,7 @@ xmrn1 rst_b hif rn1 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=
 xmrn2 rn1 en vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; nand
 xmrp1 rst_b hif vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; nand
 xmrp2 rst_b en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; nand
-xmrf pbf rst_b vdd vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; pulls the mirror gate to vdd, beats the kick and the ota
+xmrf pbf rst_b vdd vdd sg13_lv_pmos w=0.3u l=4u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; pulls the mirror gate to vdd, about 1.8 ua at slow beats the kick and the ota; long l as xmpd
 xmrq pbp rst_b vdd vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u  ; pulls the ptat gate to vdd
 
 * supply good: 8/17 of vdd against vref, so it trips near 1.0 v at every corner

@@ -24,6 +24,7 @@ VIA2 = (29, 0)
 METAL3 = (30, 0)
 NWELL = (31, 0)
 PSD = (14, 0)
+THICKGATEOX = (44, 0)
 EXTBLOCK = (111, 0)
 PIN = 2
 
@@ -313,11 +314,13 @@ PMOS_Y = 4.4
 VSS_Y = 0.75
 TRACK_Y = [1.35, 1.95, 2.55, 3.15]
 VDD_Y = 3.75
+# the hv pmos switch has its contacts further apart than the nmos below it, so each end jogs here
+JOG_Y = PMOS_Y - 0.4
 UPPER_Y = [PMOS_Y + 1.3 + 0.6 * index for index in range(len(CODE_NETS))]
 LOWER_Y = [NMOS_Y - 1.0 - 0.6 * index for index in range(len(CODE_NETS))]
 LINK_PITCH = 0.6
 INVERTER_PITCH = 1.6
-SWITCH_PITCH = 1.3
+SWITCH_PITCH = 1.5
 TAP_PITCH = 2.6
 SWITCHES_BETWEEN_TAPS = 10
 
@@ -401,8 +404,10 @@ def draw_tap_tree(devices):
         cell.add(gdstk.Reference(pmos.cell, (x, PMOS_Y)))
         nmos.gate_contact(cell, x, NMOS_Y, False, rail(LOWER_Y, inverse if side == "a" else code))
         pmos.gate_contact(cell, x, PMOS_Y, True, rail(UPPER_Y, code if side == "a" else inverse))
-        for net, offset in ((source, nmos.left), (drain, nmos.right)):
-            bar(x + offset, NMOS_Y + 0.02, PMOS_Y + 0.28)
+        for net, offset, pmos_offset in ((source, nmos.left, pmos.left), (drain, nmos.right, pmos.right)):
+            bar(x + offset, NMOS_Y + 0.02, JOG_Y + 0.13)
+            box(cell, METAL1, x + min(offset, pmos_offset) - 0.13, JOG_Y - 0.13, x + max(offset, pmos_offset) + 0.13, JOG_Y + 0.13)
+            bar(x + pmos_offset, JOG_Y - 0.13, PMOS_Y + 0.28)
             terminals.setdefault(net, []).append((level if net == drain else level - 1, x + offset))
         x += SWITCH_PITCH
     pmos_groups[-1].append(x - SWITCH_PITCH)
@@ -439,9 +444,16 @@ def draw_tap_tree(devices):
         pin(cell, METAL2, taps[0], y, name)
 
     # wells and implants
-    box(cell, NWELL, first - 0.5, PMOS_Y - 0.6, taps[-1] + 1.0, PMOS_Y + 0.9)
-    for start, end in pmos_groups:
-        box(cell, PSD, start - 0.18, PMOS_Y - 0.3, end + 1.05, PMOS_Y + 0.6)
+    # the well ties among the hv switches lie under the thick oxide, which asks 0.62 um of well around them
+    box(cell, NWELL, first - 0.5, PMOS_Y - 1.0, taps[-1] + 1.0, PMOS_Y + 1.3)
+    (_, implant_y0), (implant_x1, implant_y1) = shapes(pmos.cell, PSD)[0]
+    for index, (start, end) in enumerate(pmos_groups):
+        if index == 0:
+            box(cell, PSD, start - 0.18, PMOS_Y - 0.3, end + 1.05, PMOS_Y + 0.6)
+        else:
+            box(cell, PSD, start - 0.18, PMOS_Y + implant_y0, end + implant_x1, PMOS_Y + implant_y1)
+    (oxide_x0, oxide_y0), (oxide_x1, oxide_y1) = shapes(pmos.cell, THICKGATEOX)[0]
+    box(cell, THICKGATEOX, pmos_groups[1][0] + oxide_x0, PMOS_Y + oxide_y0, pmos_groups[-1][1] + oxide_x1, PMOS_Y + oxide_y1)
     return cell
 
 

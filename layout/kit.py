@@ -17,7 +17,7 @@ import ladder as sizing  # noqa: E402
 DEVICES = [
     ("rppd_unit", "rppd", {"w": sizing.UNIT_W, "l": sizing.UNIT_L}),
     ("nmos_switch", "nmos", {"w": "0.15u", "l": "0.13u", "ng": "1"}),
-    ("pmos_switch", "pmos", {"w": "0.15u", "l": "0.13u", "ng": "1"}),
+    ("pmos_switch", "pmosHV", {"w": "0.3u", "l": "0.4u", "ng": "1"}),
     ("pmos_inverter", "pmos", {"w": "0.3u", "l": "0.13u", "ng": "1"}),
     ("ptap_strip", "ptap1", {"w": "1u", "l": "20u"}),
     ("ptap_pad", "ptap1", {"w": "1u", "l": "1u"}),
@@ -28,10 +28,9 @@ DEVICES = [
 DEVICES += [
     ("pmos_unit", "pmos", {"w": "4u", "l": "16u", "ng": "1"}),
     ("pmos_load", "pmos", {"w": "4u", "l": "32u", "ng": "1"}),
-    ("pmos_powerdown", "pmos", {"w": "0.3u", "l": "0.5u", "ng": "1"}),
+    ("pmos_powerdown", "pmos", {"w": "0.3u", "l": "4u", "ng": "1"}),
     ("nmos_pair", "nmos", {"w": "4u", "l": "64u", "ng": "1"}),
     ("nmos_cascode", "nmos", {"w": "4u", "l": "16u", "ng": "1"}),
-    ("nmos_tail", "nmos", {"w": "2u", "l": "16u", "ng": "1"}),
     ("nmos_fold", "nmos", {"w": "1u", "l": "16u", "ng": "1"}),
     ("ntap_strip", "ntap1", {"w": "1u", "l": "20u"}),
 ]
@@ -46,7 +45,7 @@ DEVICES += [(f"{kind}_{w}_{l}".replace(".", "p").replace("u", ""), kind, {"w": w
                 ("nmos", "0.5u", "4u"), ("nmos", "0.5u", "8u"), ("nmos", "1u", "8u"),
                 ("nmos", "1u", "16u"), ("nmos", "2u", "8u"),
                 ("pmos", "0.3u", "0.13u"), ("pmos", "0.3u", "0.5u"), ("pmos", "0.3u", "2u"),
-                ("pmos", "0.3u", "20u"), ("pmos", "1u", "16u"), ("pmos", "2u", "2u"),
+                ("pmos", "0.3u", "4u"), ("pmos", "0.3u", "20u"), ("pmos", "1u", "16u"), ("pmos", "2u", "2u"),
                 ("pmos", "2u", "16u"), ("pmos", "4u", "16u")]]
 DEVICES += [
     ("rhigh_unit", "rhigh", {"w": "0.5u", "l": "150u"}),
