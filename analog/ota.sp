@@ -12,12 +12,10 @@ xm4 out x vdd vdd sg13_lv_pmos w=4u l=32u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ;
 
 * gate-leakage balance
 * at 110 c the pmos gates on pbf tunnel about 1.6 na into it, which the ota sinks by unbalancing its
-* pair (0.9 mV between a and b at fast), and the gates on x pass a matching current through the mirror.
-* a gate with no drain bias tunnels about 2.2 times as much as a saturated one, so 160 um2 here balances
-* the 288 um2 that pbf carries beyond xm3 and xm4, the trim dac's copy included
+* pair (0.9 mV between a and b at fast); a gate on x passes part of that current through the mirror.
+* 160 um2 here cancelled it, but its capacitance on the mirror pole put the start-up at slow at 100 us,
+* so one unit cancels about 60% of it for 2.6 us more
 xmx1 vdd x vdd vdd sg13_lv_pmos w=4u l=16u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; unit, source and drain on vdd
-xmx2 vdd x vdd vdd sg13_lv_pmos w=4u l=16u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; unit
-xmx3 vdd x vdd vdd sg13_lv_pmos w=2u l=16u ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; half unit
 
 * tail from a flat copy
 * the tail follows the mirror gate it drives, so it can never outgrow its own load;

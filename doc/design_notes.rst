@@ -43,6 +43,56 @@ Held in saturation on a slow ramp at fast
    vref following vdd, then recovered. Q1 saturates while the collector diode cannot supply it, and
    every PTAT copy turns fully on. The window start-up below replaced that circuit.
 
+Nodes A and B apart at fast
+   On the extracted core the loop bench put nodes A and B 0.90 mV apart at fast (110 C) against
+   0.09 mV at tt. An operating-point table of the schematic at fast, read device by device, showed
+   that the amplifier sinks 1.6 nA at its output, so its pair runs 1.6 nA apart. Gate tunnelling of
+   the pmos gates on pbf (the five 4/16 mirror units, the tail copy, the start-up's copy and the trim
+   DAC's copy, 544 um2 in all) puts 1.6 nA into pbf, of which the 256 um2 of mirror gates on x return
+   0.75 nA through the mirror. The off-state current of the power-down switch and of the reset
+   pull-up on pbf (0.3/0.5 um, 0.36 nA each) adds the rest. Junction leakage is balanced between
+   the two sides and the start-up's kick switch leaks 5 pA.
+
+   Both switches are now 0.3/4 um (0.06 nA each), and the amplifier's tail is two copies of its
+   diode, because the 2/16 tail ran 4% under twice the diode's current at fast and 9% over at slow,
+   which set x up to 8 mV off pbf. One 4/16 pmos with its gate on x and its source and drain on
+   vdd returns a further share of the gate current. Its gate tunnels about 2.2 times as much as a
+   saturated device's because its channel has no drain bias. Loop bench on the extracted core:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - A - B before (mV)
+        - A - B now (mV)
+        - Phase margin now (deg)
+      * - tt
+        - 0.09 (schematic)
+        - 0.097
+        - 61.6
+      * - slow
+        - -0.08 (schematic)
+        - 0.068
+        - 60.5
+      * - fast
+        - 0.90
+        - 0.348
+        - 66.1
+      * - ff, 110 C, 1.08 V
+        - 0.94 (schematic)
+        - 0.378
+        - 67.0
+
+   A gate area of 160 um2 on x cancelled the offset (0.003, 0.030, 0.026 and 0.058 mV in the same
+   order, extracted) but added 2.9 pF to the mirror pole. The loop lost 8 to 9 degrees of phase
+   margin, and a design-time supply-ramp run of the schematic at slow settled in 100.0 us against
+   83.8 us before. 128 um2 settled in 97.9 us. One unit settles in 86.4 us in the same run, and
+   the start-up bench at tt gives 61.2 us and 63.1 us for seeds 1 and 2 (58.4 us and 58.6 us before).
+   Fast and ff at 1.08 V stay above the plan's 0.15 mV and are listed as open. The code-8 trip of
+   the core moved from 56.51 C to 55.97 C at fast (extracted) and from 56.57 C to 56.03 C at ff,
+   110 C, 1.08 V (schematic). At tt the bench's sweep on the extracted core stopped with a singular
+   matrix under KLU, at the gate node of the ladder's PTAT copy, and gave no figure.
+
 Start-up and ready
 ------------------
 
@@ -179,6 +229,39 @@ Leakage at fast and 110 C
    Switches of 0.3/0.13 um moved the selected tap by 672 uV at 110 C through drain-to-well leakage
    and gate tunnelling. Minimum switches bring it to 144 uV, about 0.1 C at code 8, still above the
    tree's own 50 uV target.
+
+Junction leakage of the pmos switches
+   An operating point of the block deck at fast, code 8, read device by device, put the leakage in
+   the lv pmos switches. Each source and drain leaks about 4 pA into the n-well at the gate edge, 0.05
+   pA for an nmos junction, and 0.2 pA to 1.2 pA of gate tunnelling for each nmos switch that is on. The
+   60 pmos junctions feed about 240 pA into the ladder, and the tap of the deck's 0.8 Mohm ladder
+   moved by 144 uV. A well held at t0 cut the tap error to 15 uV, but then the well's own leakage to
+   the substrate would load the ladder top. The schematic does not model that junction, and the
+   kit's deep n-well diode gives about 100 pA for the well's 75 um2 at fast, 88 uV. The pmos
+   switches are now the kit's smallest thick-oxide device (sg13_hv_pmos, 0.3/0.4 um), which leaks
+   about 0.26 pA a junction and has no gate tunnelling. Block deck, schematic:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Worst tap error (uV)
+        - Largest path resistance (kohm)
+      * - tt
+        - 2.2
+        - 692
+      * - slow
+        - 13.3
+        - 106,000
+      * - fast
+        - 21.2
+        - 57
+
+   The largest path resistance at slow is at codes 0 to 4, where the deck applies taps of 0.60 V to
+   0.68 V. At 0 C the ladder's top tap is about 0.49 V, and code 8 (0.49 V in the deck) has 1.9 Mohm.
+   A design-time copy of the deck at ff, 110 C, 1.08 V gave 14.3 uV and at most 426 kohm (code 0).
+   The tree's row of thick-oxide switches needs 0.62 um of n-well around the well ties among them
+   (rule NW.e1), so the well is 2.3 um tall.
 
 Benches
 -------

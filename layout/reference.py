@@ -230,7 +230,7 @@ PMOS_UNITS = {
     "xmf2": ("n2c", "c2"), "xml": ("ltop", "pbp"), "dummy": ("vdd", "vdd"),
 }
 # gate-leakage balance of the ota, after the row: (name, cell), drain and source on vdd, gate on x
-BALANCE = [("xmx1", "pmos_unit"), ("xmx2", "pmos_unit"), ("xmx3", "pmos_2_16")]
+BALANCE = [("xmx1", "pmos_unit")]
 # ota loads and tail copy, bottom up: (left end, gate, right end)
 PMOS_LOADS = [("xm3", "x", "x", "vdd"), ("xm4", "vgo", "x", "vdd"), ("xm5", "ntc", "pbf", "vdd")]
 # nmos row, left to right: (name, cell, drain, gate, source)
