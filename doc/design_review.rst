@@ -241,9 +241,14 @@ R5: DC solutions in the wrong state
    * - Fix
      - ngspice took the end of a 10 us transient op as the operating point. Every DC bench now
        starts from a start-up transient, writes its state and solves Newton-only from it,
-       refusing any fallback, and checks the intended state at every point. A to B is 0.06 mV
-       at tt, -0.07 mV at slow and 0.28 mV at fast at the code-8 trip, rising to 0.75 mV at
-       110 C at fast; the fast figure is above the plan's 0.15 mV and stays listed.
+       refusing any fallback, and checks the intended state at every point. Most of the A to B
+       difference at 110 C was gate tunnelling into pbf and the off current of the power-down
+       and reset switches, which the OTA sinks by unbalancing its pair. The switches are now
+       0.3/4 um, the OTA's tail is two copies of its diode, and a gate on the OTA's mirror
+       returns part of the leakage. At the loop bench's operating point on the extracted core
+       A to B is 0.097 mV at tt, 0.068 mV at slow, 0.348 mV at fast and 0.378 mV at fast with
+       1.08 V (design-time runs of the loop bench, 0.90 mV at fast before). The fast figures
+       are above the plan's 0.15 mV after three recorded attempts and stay listed.
    * - Test or run
      - ``loop``, ``trip``, ``supply`` and ``core_trip`` benches. The operating-point table is
        ``doc/operating_points.rst``, written from the ``optable`` bench at every corner of
