@@ -218,6 +218,14 @@ ngspice stalls at the comparator edge
    comparator's own bias branch and the kick released earlier (below) every offset and start-up run
    finishes.
 
+Comparator offset before trim
+   No bench measures the comparator's own offset, but the trim codes that calibration settles on
+   give it. In the clean-clone CI run of bf6779a the offset bench's ten mismatch seeds at slow
+   settled on codes 26 to 39 (mean 32.6, sigma 4.4 codes), and the same seeds at fast within two
+   codes of those. With a trim range of about 11.9 mV over 31.5 codes, about 0.38 mV a code, the
+   comparator and DAC together have an offset sigma near 1.7 mV, inside the plan's 3 mV, from ten
+   draws only.
+
 Trim range against step
    A step of at most 0.4 mV and a range of at least +/-12 mV leave a window narrower than the bias
    spread with 6 bits. Range was kept (+/-15 mV); the step is 0.48 mV at tt and 0.50 mV at fast.
