@@ -10,13 +10,6 @@ xm2 out inm tail vss sg13_lv_nmos w=4u l=64u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xm3 x x vdd vdd sg13_lv_pmos w=4u l=32u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; half a flat unit at half its current, so x sits at pbf and the systematic offset cancels
 xm4 out x vdd vdd sg13_lv_pmos w=4u l=32u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; matches xm3
 
-* gate-leakage balance
-* at 110 c the pmos gates on pbf tunnel about 1.6 na into it, which the ota sinks by unbalancing its
-* pair (0.9 mV between a and b at fast); a gate on x passes part of that current through the mirror.
-* 160 um2 here cancelled it, but its capacitance on the mirror pole put the start-up at slow at 100 us,
-* so one unit cancels about 60% of it for 2.6 us more
-xmx1 vdd x vdd vdd sg13_lv_pmos w=4u l=16u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; unit, source and drain on vdd
-
 * tail from a flat copy
 * the tail follows the mirror gate it drives, so it can never outgrow its own load;
 * the stacked diodes hold the copy's drain near the loads' so its current matches theirs

@@ -9,8 +9,7 @@ set num_threads=1
 * up to 500 iterations a time point, as in the whole-circuit decks
 * the step is capped at 20 ns because the npn model stalls with 1 us or 100 ns steps where the kick
 * turns q1 on (tt at 17 us, slow at 34 us)
-* 1 tohm at every node, because at the unpowered first point the nodes inside off stacks have no other pivot
-option method=gear reltol=1e-4 itl4=500 rshunt=1e12
+option method=gear reltol=1e-4 itl4=500
 save v(vref)
 tran 1u 300u 0 20n uic
 let last = length(time) - 1

@@ -14,8 +14,7 @@ cdone done 0 50f
 .control
 set num_threads=1
 * up to 500 iterations a time point: with the default the npn model stalls at some comparator edges
-* 1 tohm at every node, because at the unpowered first point the nodes inside off stacks have no other pivot
-option method=gear reltol=1e-4 itl4=500 rshunt=1e12
+option method=gear reltol=1e-4 itl4=500
 save v(vdd) v(done) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4) v(xdut.trim5)
 * uic starts from the unpowered state, where every source is zero, with no operating point to solve.
 * the run ends halfway through a low clock phase, so the captured state has no edge in flight

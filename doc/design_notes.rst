@@ -55,43 +55,45 @@ Nodes A and B apart at fast
 
    Both switches are now 0.3/4 um (0.06 nA each), and the amplifier's tail is two copies of its
    diode, because the 2/16 tail ran 4% under twice the diode's current at fast and 9% over at slow,
-   which set x up to 8 mV off pbf. One 4/16 pmos with its gate on x and its source and drain on
-   vdd returns a further share of the gate current. Its gate tunnels about 2.2 times as much as a
-   saturated device's because its channel has no drain bias. Loop bench on the extracted core:
+   which set x up to 8 mV off pbf. Loop bench on the extracted core, design-time runs of 091b8fe
+   (with one 4/16 balance gate on x, described below) and of the version without it:
 
    .. list-table::
       :header-rows: 1
 
       * - Corner
         - A - B before (mV)
-        - A - B now (mV)
-        - Phase margin now (deg)
+        - A - B with one balance gate (mV)
+        - A - B without it (mV)
       * - tt
         - 0.09 (schematic)
         - 0.097
-        - 61.6
+        -
       * - slow
         - -0.08 (schematic)
         - 0.068
-        - 60.5
+        -
       * - fast
         - 0.90
         - 0.348
-        - 66.1
+        - 0.563
       * - ff, 110 C, 1.08 V
         - 0.94 (schematic)
         - 0.378
-        - 67.0
+        -
 
-   A gate area of 160 um2 on x cancelled the offset (0.003, 0.030, 0.026 and 0.058 mV in the same
-   order, extracted) but added 2.9 pF to the mirror pole. The loop lost 8 to 9 degrees of phase
-   margin, and a design-time supply-ramp run of the schematic at slow settled in 100.0 us against
-   83.8 us before. 128 um2 settled in 97.9 us. One unit settles in 86.4 us in the same run, and
-   the start-up bench at tt gives 61.2 us and 63.1 us for seeds 1 and 2 (58.4 us and 58.6 us before).
-   Fast and ff at 1.08 V stay above the plan's 0.15 mV and are listed as open. The code-8 trip of
-   the core moved from 56.51 C to 55.97 C at fast (extracted) and from 56.57 C to 56.03 C at ff,
-   110 C, 1.08 V (schematic). At tt the bench's sweep on the extracted core stopped with a singular
-   matrix under KLU, at the gate node of the ladder's PTAT copy, and gave no figure.
+   A pmos gate on x, with source and drain on vdd, returns part of the gate current through the
+   mirror, and its gate tunnels about 2.2 times as much as a saturated device's because its
+   channel has no drain bias. 160 um2 there cancelled the offset (0.003, 0.030, 0.026 and 0.058 mV
+   in the order of the table, extracted) but added 2.9 pF to the mirror pole. The loop lost 8 to 9
+   degrees of phase margin, and a design-time supply-ramp run of the schematic at slow settled in
+   100.0 us against 83.8 us before. 128 um2 settled in 97.9 us. One 4/16 unit settled in 86.4 us,
+   but with it the fold bench's main-loop gain margin at slow fell to 9.91 dB against its 10 dB
+   row (10.15 dB at tt), so the unit was taken out again: without it the same bench gives
+   10.66 dB and 64.0 degrees at slow, and the loop bench 69.7 degrees at fast. Fast and ff at
+   1.08 V stay above the plan's 0.15 mV and are listed as open. With the balance gate the code-8
+   trip of the core moved from 56.51 C to 55.97 C at fast (extracted) and from 56.57 C to 56.03 C
+   at ff, 110 C, 1.08 V (schematic).
 
 Start-up and ready
 ------------------
@@ -461,7 +463,9 @@ Kick cycling at low supply
    each kick edge by itself, and the 10 ms ramp finishes with 4% more time points, so the slow-ramp
    decks set trtol=1. The 100 ms ramp at tt, with trtol=1 and a 1 us cap, still stopped in Q1 at
    35.2 ms (vdd 0.42 V), where the step had already come down to about 100 ns, so there the step
-   control is not the whole cause. Open; listed in ``signoff/pending``.
+   control is not the whole cause. With the 1 Tohm shunt as well it stopped in Q1 at 34.8 ms, and
+   with abstol=1e-13 and chgtol=1e-16 added, as in the function bench, at 49.8 ms (vdd 0.60 V),
+   47 CPU minutes into the run. Open; listed in ``signoff/pending``.
 
 Offset read at the edge's kick
    See "Offset at 110 C" above: with the previous comparator and reference, tap and vref read at
@@ -653,7 +657,11 @@ Singular matrix at the unpowered point under KLU
    threshold in some runs. The same deck, run four times by hand from the copy of offset slow seed
    5, noted the singular matrix each time, and once in an earlier run did not, so ngspice's outcome
    there is not repeatable. With a 1 Tohm shunt at every node (rshunt, 1 pA at full supply) the
-   point solved by plain Newton in four runs out of four, with no warning. Every transient deck
-   that starts unpowered now carries it, as the trip sweep already did.
+   point solved by plain Newton in four runs out of four, with no warning, and in a design-time
+   offset run at slow (seeds 1 to 3) only seed 3 needed gmin stepping, with no singular matrix.
+   Every transient deck that solves an unpowered first point now carries the shunt, as the trip
+   sweep already did. The decks that start with uic solve no first point and carry none: with the
+   shunt, the fold bench's start-up at slow noted a singular matrix at a resistor's internal node
+   and stopped in an npn at 60 us.
    The 9 of 30 mismatch seeds of the core's trip that stopped under KLU (extracted ladder node
    net_74_7_83) are listed with the stretch rows.

@@ -229,8 +229,6 @@ PMOS_UNITS = {
     "xmr": ("vref", "pbf"), "xmc1": ("pbp", "pbp"), "xmc2": ("c2", "c2"), "xmf1": ("n1c", "pbp"),
     "xmf2": ("n2c", "c2"), "xml": ("ltop", "pbp"), "dummy": ("vdd", "vdd"),
 }
-# gate-leakage balance of the ota, after the row: (name, cell), drain and source on vdd, gate on x
-BALANCE = [("xmx1", "pmos_unit")]
 # ota loads and tail copy, bottom up: (left end, gate, right end)
 PMOS_LOADS = [("xm3", "x", "x", "vdd"), ("xm4", "vgo", "x", "vdd"), ("xm5", "ntc", "pbf", "vdd")]
 # nmos row, left to right: (name, cell, drain, gate, source)
@@ -397,15 +395,6 @@ def pmos_band(cell, devices, channel, y):
         tops.append((centre, geometry["far"]))
         x = geometry["x1"] + 2.0
     row_top = geometry["y1"]
-
-    for _, device in BALANCE:
-        geometry = turned(cell, devices[device], x, y, "down")
-        gate_y = geometry["y0"] + 0.64
-        channel.from_above("x", side_gate(cell, geometry["x0"], gate_y), gate_y + 0.13)
-        centre = (geometry["x0"] + geometry["x1"]) / 2
-        channel.from_above("vdd", centre, geometry["near"][1][1])
-        tops.append((centre, geometry["far"]))
-        x = geometry["x1"] + 2.0
 
     # ota loads, stacked and shifted so that every stub passes clear of the devices below
     load_y = y

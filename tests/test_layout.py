@@ -127,7 +127,6 @@ def test_tables_hold_every_transistor_of_the_netlists():
     wanted.update(transistors(ROOT / "analog" / "ota.sp", ports={"inp": "nb", "inm": "na", "out": "vgo"}))
     drawn = {name: (drain, gate, "vdd") for name, (drain, gate) in reference.PMOS_UNITS.items() if name != "dummy"}
     drawn.update({name: (drain, gate, source) for name, _, drain, gate, source in reference.NMOS_ROW})
-    drawn.update({name: ("vdd", "x", "vdd") for name, _ in reference.BALANCE})
     drawn["xmpd"] = ("pbf", "en", "vdd")
     for name, left, gate, right in reference.PMOS_LOADS + reference.PAIR:
         drawn[name] = (left, gate, right)
