@@ -9,14 +9,27 @@ xrefn vref cal inp vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1
 xrefp vref calb inp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; same as the tap gate
 
 * own bias branch
-* the only gate on pbp is xcopy, so comparator edges reach q1's collector through three mirrors
-xcopy nbias pbp vdd vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; one ptat unit
-xbiasn nbias nbias vss vss sg13_lv_nmos w=2u l=32u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 64 um2, moderate inversion
-xbiasm pbc nbias vss vss sg13_lv_nmos w=2u l=32u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xbiasn
-xbiasp pbc pbc vdd vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; ptat unit of the comparator
+* the only gate on pbp is xcopy, so comparator edges reach q1's collector through three mirrors.
+* the copy is a quarter unit with a unit's gate area, like the dac's flat copy, so their width errors cancel in the trim step
+xcopy nbias pbp vdd vdd sg13_lv_pmos w=2u l=32u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; quarter ptat unit, same load on pbp as one unit
+xbiasn nbias nbias vss vss sg13_lv_nmos w=2u l=32u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 64 um2, strong inversion
+xbiasm1 pbc nbias biasm vss sg13_lv_nmos w=2u l=32u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; two in series return half the copy
+xbiasm2 biasm nbias vss vss sg13_lv_nmos w=2u l=32u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xbiasm1
+* pbc diode, eight small units in series at an eighth of a ptat unit
+xbiasp1 diode1 pbc vdd vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; small unit, w/l of a ptat unit
+xbiasp2 diode2 pbc diode1 vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xbiasp1
+xbiasp3 diode3 pbc diode2 vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xbiasp1
+xbiasp4 diode4 pbc diode3 vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xbiasp1
+xbiasp5 diode5 pbc diode4 vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xbiasp1
+xbiasp6 diode6 pbc diode5 vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xbiasp1
+xbiasp7 diode7 pbc diode6 vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xbiasp1
+xbiasp8 pbc pbc diode7 vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xbiasp1
 
 * input pair
-xtail cs pbc vdd vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; one ptat unit, so pair gm tracks the flat dac current over temperature
+xtail1 tailm1 pbc vdd vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; two in series, two in parallel: a ptat unit's w/l at eight times the diode's current, so pair gm tracks the flat dac current over temperature
+xtail2 cs pbc tailm1 vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xtail1
+xtail3 tailm2 pbc vdd vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xtail1
+xtail4 cs pbc tailm2 vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xtail1
 xinp o1m inp cs cs sg13_lv_pmos w=9.6u l=2u ng=32 ad=1.824p as=1.914p pd=21.76u ps=22.96u ; 19 um2 for 0.7 mV sigma, 0.3 um fingers like the hysteresis fingers, bulk on cs for headroom
 xinm o1p vref cs cs sg13_lv_pmos w=9.6u l=2u ng=32 ad=1.824p as=1.914p pd=21.76u ps=22.96u ; matches xinp
 
@@ -46,8 +59,9 @@ xholdp hold holdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p p
 xholdn hold holdb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; logic level
 
 * second stage
-xsource x2 pbc vdd vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; one ptat unit
-xgain x2 o1p vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; small gate keeps o1p fast, its imbalance refers to under 0.3 mV at the input
+xsource1 source1 pbc vdd vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; two in series, half a ptat unit
+xsource2 x2 pbc source1 vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xsource1
+xgain x2 o1p vss vss sg13_lv_nmos w=0.4u l=3u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u ; w/l 0.13 at half a ptat unit, so o1p trips 10 mV to 15 mV above o1m; a larger gate on o1p slows the decision
 
 * output inverter
 xoutp comp x2 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; long to limit crowbar current while x2 slews

@@ -2,20 +2,32 @@
 
 * own flat bias
 * the dac's gates sit on pflat, not on pbf: the split node moves at every comparator edge, and its
-* charge through the large split gates would otherwise kick the reference loop (a limit cycle near a trip)
-xcopy pcopy pbf vdd vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; flat unit, the only gate the dac puts on pbf
+* charge through the large split gates would otherwise kick the reference loop (a limit cycle near a trip).
+* the copy is a quarter unit with a unit's gate area, so pbf carries the same load as before; the
+* comparator's ptat copy has the same geometry, so its width error cancels in the trim step
+xcopy pcopy pbf vdd vdd sg13_lv_pmos w=2u l=32u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; quarter flat unit, the only gate the dac puts on pbf
 xflatn pcopy pcopy vss vss sg13_lv_nmos w=2u l=32u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; long nmos diode, strong inversion for matching
-xflatm pflat pcopy vss vss sg13_lv_nmos w=2u l=32u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xflatn, returns the unit current
-xflatp pflat pflat vdd vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; flat unit diode, pflat follows pbf
+xflatm1 pflat pcopy flatm vss sg13_lv_nmos w=2u l=32u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; two in series return half the copy
+xflatm2 flatm pcopy vss vss sg13_lv_nmos w=2u l=32u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xflatm1
+
+* pflat diode, eight small units in series at an eighth of a flat unit, so pflat sits where a unit diode would
+xflatp1 diode1 pflat vdd vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; small unit, w/l of a flat unit
+xflatp2 diode2 pflat diode1 vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xflatp1
+xflatp3 diode3 pflat diode2 vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xflatp1
+xflatp4 diode4 pflat diode3 vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xflatp1
+xflatp5 diode5 pflat diode4 vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xflatp1
+xflatp6 diode6 pflat diode5 vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xflatp1
+xflatp7 diode7 pflat diode6 vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xflatp1
+xflatp8 pflat pflat diode7 vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xflatp1
 
 * flat current, a pflat copy stacked six high
-* six devices in series give 1/24 of the unit w/l, about 70 nA at tt, so no device needs a sub-minimum width
-xstack1 stack1 pflat vdd vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; flat unit
-xstack2 stack2 pflat stack1 vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; flat unit
-xstack3 stack3 pflat stack2 vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; flat unit
-xstack4 stack4 pflat stack3 vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; flat unit
-xstack5 stack5 pflat stack4 vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; flat unit
-xstack6 split pflat stack5 vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; flat unit
+* six units in series against the diode's eight give 8/6 of its current, about 60 nA at tt
+xstack1 stack1 pflat vdd vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xflatp1
+xstack2 stack2 pflat stack1 vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xflatp1
+xstack3 stack3 pflat stack2 vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xflatp1
+xstack4 stack4 pflat stack3 vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xflatp1
+xstack5 stack5 pflat stack4 vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xflatp1
+xstack6 split pflat stack5 vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xflatp1
 
 * binary split
 * every finger shares source, gate and well, so the current divides by finger count whatever the corner.
@@ -27,8 +39,11 @@ xsplit2 branch2 pflat split split sg13_lv_pmos w=8u l=4u ng=4 ad=1.52p as=2.12p 
 xsplit3 branch3 pflat split split sg13_lv_pmos w=16u l=4u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u ; 8 unit fingers
 xsplit4 branch4 pflat split split sg13_lv_pmos w=32u l=4u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u ; 16 unit fingers
 xsplit5 branch5 pflat split split sg13_lv_pmos w=64u l=4u ng=32 ad=12.16p as=12.76p pd=76.16u ps=80.76u ; 32 unit fingers
-* 8 more fingers go to ground, which sets the step to 63/71 of what the stack alone would give
-xdump vss pflat split split sg13_lv_pmos w=16u l=4u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u ; 8 unit fingers, trims the step under 0.4 mV
+* two more fingers go to ground and xcentre feeds about one unit into o1p at all codes, which sets
+* the step near 63/66 of what the stack alone would give. xcentre moves every trip down by half a
+* step and so centres the range on the comparator's own offset (trips 0.1 mV to 0.2 mV high without it)
+xdump vss pflat split split sg13_lv_pmos w=4u l=4u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; 2 unit fingers, trim the step under 0.4 mV
+xcentre o1p pflat split split sg13_lv_pmos w=0.3u l=0.6u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; about one unit; small, because its drain loads o1p and slows the decision
 
 * steering switches
 * a set bit sends its branch into o1p and pushes comp high

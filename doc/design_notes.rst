@@ -169,8 +169,60 @@ ngspice stalls at the comparator edge
    finishes.
 
 Trim range against step
-   A step of at most 0.4 mV and a range of at least +/-12 mV leave a window narrower than the bias
-   spread with 6 bits. Range was kept (+/-15 mV); the step is 0.48 mV at tt and 0.50 mV at fast.
+   A step of at most 0.4 mV and a range of at least +/-12 mV leave a window of 0.381 mV to 0.400 mV
+   for the mean step with 6 bits, less what the comparator's systematic offset takes from one side.
+   The first DAC kept the range (+/-15 mV) at a step of 0.48 mV at tt and 0.50 mV at fast. The step
+   now spans 0.387 mV (ss, 0 C) to 0.396 mV (fast) in the block deck, so the window holds about
+   1% either way.
+
+Block decks on the plan's currents
+   The block decks fed their bias stand-ins with the plan's 0.33 uA PTAT unit and 0.395 uA flat
+   unit. The core gives 0.343 uA and 0.366 uA at tt and 27 C, so in the real circuit the DAC's
+   current against the pair's gm was 11% lower than the decks showed: a deck step of 0.401 mV was
+   about 0.357 mV, and the range about +/-11.3 mV. A design-time sweep of the core from 0 C to
+   110 C (probes of one unit of pbp and pbf) gave the flat unit 0.367 uA at 0 C and 0.361 uA at
+   110 C, and the PTAT unit within 0.4% of proportional to absolute temperature. The decks now use
+   these tt currents, the flat one with its fall at high temperature. The same sweep at the other
+   corners put the flat-to-PTAT ratio (scaled by temperature) within 1.1% of tt at 27 C (-0.9% with
+   resistors high and bipolars low, +1.1% the other way, +0.2% at slow) and 1.5% below tt at 110 C at
+   fast, which the decks do not see.
+
+Trim step rising at high temperature
+   With flat DAC current and PTAT tail the step should not move with temperature, but the deck's
+   step rose 2.9% from 27 C to 110 C at tt. The pair's gm times Ut over its current falls from 0.747
+   to 0.732 (the subthreshold slope rises with temperature), and the comparator's three mirrors
+   deliver 1% less than PTAT at 110 C. A wider or shorter pair does not help (four times the width
+   moved the fall by 0.1%). Leakage from the split node's well into the branch drains at 110 C is
+   4.5% of each branch's current, but it only moves current between paths: the current that reaches
+   the switches is the same as at 27 C. The step is set from the spread instead: two spare fingers
+   go to ground, and a small device feeds about one unit into o1p at all codes, which puts the
+   largest step, at fast, at 0.396 mV and centres the range on the comparator's own offset. Without
+   that device the trips sat 0.1 mV to 0.2 mV high, which cut the negative side to -11.97 mV at ss,
+   0 C, 1.32 V. A full 2/4 um finger there added its drain to o1p and slowed the decision from 8.8 us
+   to 9.0 us at tt; the 0.3/0.6 um device costs 0.1 us.
+
+Comparator current over budget
+   The comparator drew 1.02 uA (comp low) and 1.37 uA (comp high) and the DAC 0.88 uA, against the
+   plan's 0.78 uA for both. Two copy branches of a full unit each fed the comparator's pbc diode, two
+   more fed the DAC's pflat diode, and the second stage took a full PTAT unit. Each copy is now a
+   quarter unit (2/32 um, a unit's gate area, so pbp and pbf carry the same load as before) into a
+   2/32 um NMOS diode, mirrored at half into a diode of eight 2/8 um units in series. The tail is
+   2/8 um units two in series and two in parallel, which is a unit's w/l at eight times the diode's
+   current. The copies of pbp and pbf have the same geometry, so their width error (4% to 5% against
+   a 4/16 um unit, varying 2% with the corner) cancels in the step. Block deck at tt: 0.51 uA with
+   comp low and 0.70 uA with comp high, DAC 0.21 uA, so 0.72 uA and 0.91 uA in all. The whole
+   circuit's power at tt went from 8.39 uW to 7.01 uW.
+
+Second stage at an eighth of a unit
+   A second stage of 47 nA (eight 2/8 um in series) with a 0.3/12 um gain device slowed the
+   decision at 0.3 mV overdrive from 8.8 us to 11.1 us at tt. The x2 node then needs o1p well past
+   its trip level before it moves, and a larger gain device on o1p is slower still (1/8 um, 13.5
+   us). Shorter gain devices trip o1p below o1m, which is fast at tt (0.3/3 um, 8.6 us) but at fast
+   drops o1p to 0.15 V, where the loads leave saturation, and the trips move by 1.5 mV. The second
+   stage is now half a unit (172 nA) with a 0.4/3 um gain device, so o1p trips 10 mV to 18 mV above
+   o1m at every corner and the decision is 8.9 us at tt and 9.1 us at ss, 0 C, 1.32 V, against
+   8.7 us and 9.0 us for the previous comparator on the same bias stand-ins. With comp high the two
+   blocks still draw 0.91 uA, over the plan's 0.78 uA, and that state stays listed as open.
 
 Tap tree
 --------

@@ -58,12 +58,13 @@ Comparator and trim DAC
 
 - The comparator takes its PTAT bias from one copy stage of its own, so that its edges never reach
   Q1's collector (pbp).
-- The trim DAC takes its flat current from its own bias: one 4/16 um copy of pbf into a 2/32 um
-  NMOS mirror and a local 4/16 um PMOS diode (pflat), and every DAC gate sits on pflat. Before, the
-  DAC's split gates sat on pbf; their charge moved pbf by 1 mV to 2 mV at each comparator edge,
-  the reference loop rang for about 30 us, and near a threshold the comparator re-triggered on each
-  ring (a limit cycle, 33 mV peak to peak on the ladder top). The 2.8 pF of pbf capacitance the loop
-  lost is replaced inside the 8.2 pF above.
+- The trim DAC takes its flat current from its own bias: a quarter-unit copy of pbf (2/32 um) into a
+  2/32 um NMOS mirror and a local PMOS diode (pflat), and every DAC gate sits on pflat. The
+  comparator's own branch copies pbp with the same quarter-unit geometry, so the copies' width error
+  cancels in the trim step. Before, the DAC's split gates sat on pbf; their charge moved pbf by 1 mV
+  to 2 mV at each comparator edge, the reference loop rang for about 30 us, and near a threshold the
+  comparator re-triggered on each ring (a limit cycle, 33 mV peak to peak on the ladder top). The
+  2.8 pF of pbf capacitance the loop lost is replaced inside the 8.2 pF above.
 
 Checks that go with these changes
 ---------------------------------

@@ -6,13 +6,13 @@ vcmpmeter vdd vddcmp 0
 vdacmeter vdd vdddac 0
 
 * bias stand-ins, kit diodes fed like the core's mirrors
-* the ptat current is set from the die temperature in .control, because a b-source
+* the bias currents are set from the die temperature in .control, because a b-source
 * that reads temper stalls the transient at the regenerative edge
-iptat pbp 0 0.33u
+iptat pbp 0 0.343u
 btemp kelvin 0 v=(temper+273.15)/300.15
 rtemp kelvin 0 1meg
 xpbp pbp pbp vdd vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-iflat pbf 0 0.79u
+iflat pbf 0 0.733u
 xpbf1 pbf pbf vdd vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xpbf2 pbf pbf vdd vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
@@ -53,11 +53,16 @@ set num_threads=1
 * a 100 gohm shunt on every node lets the dc sweep through the hysteresis fold
 option reltol=1e-4 method=gear rshunt=1e11
 
-* ptat bias at the die temperature
+* bias at the die temperature
 * vectors live in their own plot, so results are carried in variables
 op
-let iptat = 0.33u*v(kelvin)
+* core's unit currents at tt: the ptat unit 0.343 uA at 27 C, the flat unit 0.366 uA at 27 C
+* and 1.5% lower at 110 C, two units into the pbf stand-in
+let iptat = 0.343u*v(kelvin)
 alter iptat dc=$&iptat
+let rise = 300.15*(v(kelvin) - 1)
+let iflat = 0.733u*(1 - 9.9e-5*rise - 1e-6*rise*rise)
+alter iflat dc=$&iflat
 op
 let halfv = v(vdd)/2
 set half = $&halfv
@@ -140,6 +145,12 @@ let hysteresis_mv = ($taphigh - $taplow)*1000
 let idd_low_ua = $ilow*1e6
 let idd_ua = $ihigh*1e6
 let idd_dac_ua = $idac*1e6
+* magnitudes for the rows: each side's reach from zero, the mid-code dnl, and the idle current of
+* both blocks with comp low
+let trim_reach_up_mv = trip0_mv
+let trim_reach_down_mv = -trip63_mv
+let dnl_mid_abs_steps = abs(dnl_mid_steps)
+let idd_idle_ua = idd_low_ua + idd_dac_ua
 echo "trip0_mv = $&trip0_mv"
 echo "trip31_mv = $&trip31_mv"
 echo "trip32_mv = $&trip32_mv"
@@ -153,6 +164,10 @@ echo "hysteresis_mv = $&hysteresis_mv"
 echo "idd_low_ua = $&idd_low_ua"
 echo "idd_ua = $&idd_ua"
 echo "idd_dac_ua = $&idd_dac_ua"
+echo "trim_reach_up_mv = $&trim_reach_up_mv"
+echo "trim_reach_down_mv = $&trim_reach_down_mv"
+echo "dnl_mid_abs_steps = $&dnl_mid_abs_steps"
+echo "idd_idle_ua = $&idd_idle_ua"
 .endc
 
 .end

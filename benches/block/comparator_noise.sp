@@ -6,11 +6,11 @@ comparator input noise at its trip, an estimate from .noise
 vsupply vdd 0 {vdd}
 
 * bias stand-ins, units as in the core
-iptat pbp 0 0.33u
+iptat pbp 0 0.343u
 btemp kelvin 0 v=(temper+273.15)/300.15
 rtemp kelvin 0 1meg
 xpbp pbp pbp vdd vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-iflat pbf 0 0.79u
+iflat pbf 0 0.733u
 xpbf1 pbf pbf vdd vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xpbf2 pbf pbf vdd vdd sg13_lv_pmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
@@ -42,10 +42,15 @@ set num_threads=1
 * no klu here, because it breaks .noise
 option method=gear reltol=1e-4
 
-* ptat bias at the die temperature
+* bias at the die temperature
 op
-let iptat = 0.33u*v(kelvin)
+* core's unit currents at tt: the ptat unit 0.343 uA at 27 C, the flat unit 0.366 uA at 27 C
+* and 1.5% lower at 110 C, two units into the pbf stand-in
+let iptat = 0.343u*v(kelvin)
 alter iptat dc=$&iptat
+let rise = 300.15*(v(kelvin) - 1)
+let iflat = 0.733u*(1 - 9.9e-5*rise - 1e-6*rise*rise)
+alter iflat dc=$&iflat
 op
 let halfv = v(vdd)/2
 set half = $&halfv
