@@ -13,20 +13,17 @@ xrefp vref calb inp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=
 * the copy is a quarter unit with a unit's gate area, like the dac's flat copy, so their width errors cancel in the trim step
 xcopy nbias pbp vdd vdd sg13_lv_pmos w=2u l=32u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; quarter ptat unit, same load on pbp as one unit
 xbiasn nbias nbias vss vss sg13_lv_nmos w=2u l=32u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 64 um2, strong inversion
-xbiasm1 pbc nbias biasm vss sg13_lv_nmos w=2u l=32u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; two in series return half the copy
-xbiasm2 biasm nbias vss vss sg13_lv_nmos w=2u l=32u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xbiasm1
-* pbc diode, eight small units in series at an eighth of a ptat unit
+xbiasm pbc nbias vss vss sg13_lv_nmos w=2u l=32u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xbiasn, returns the whole copy
+* pbc diode, four small units in series at a quarter of a ptat unit.
+* not an eighth: the gate leakage of the tail and second-stage source was then a large share of the
+* diode's current, and x2's swing reached pbc through it, which stopped dc sweeps at the decision
 xbiasp1 diode1 pbc vdd vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; small unit, w/l of a ptat unit
 xbiasp2 diode2 pbc diode1 vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xbiasp1
 xbiasp3 diode3 pbc diode2 vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xbiasp1
-xbiasp4 diode4 pbc diode3 vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xbiasp1
-xbiasp5 diode5 pbc diode4 vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xbiasp1
-xbiasp6 diode6 pbc diode5 vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xbiasp1
-xbiasp7 diode7 pbc diode6 vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xbiasp1
-xbiasp8 pbc pbc diode7 vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xbiasp1
+xbiasp4 pbc pbc diode3 vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xbiasp1
 
 * input pair
-xtail1 tailm1 pbc vdd vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; two in series, two in parallel: a ptat unit's w/l at eight times the diode's current, so pair gm tracks the flat dac current over temperature
+xtail1 tailm1 pbc vdd vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; two in series, two in parallel: a ptat unit's w/l at four times the diode's current, so pair gm tracks the flat dac current over temperature
 xtail2 cs pbc tailm1 vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xtail1
 xtail3 tailm2 pbc vdd vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xtail1
 xtail4 cs pbc tailm2 vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xtail1

@@ -39,10 +39,9 @@ xsplit2 branch2 pflat split split sg13_lv_pmos w=8u l=4u ng=4 ad=1.52p as=2.12p 
 xsplit3 branch3 pflat split split sg13_lv_pmos w=16u l=4u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u ; 8 unit fingers
 xsplit4 branch4 pflat split split sg13_lv_pmos w=32u l=4u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u ; 16 unit fingers
 xsplit5 branch5 pflat split split sg13_lv_pmos w=64u l=4u ng=32 ad=12.16p as=12.76p pd=76.16u ps=80.76u ; 32 unit fingers
-* two more fingers go to ground and xcentre feeds about one unit into o1p at all codes, which sets
-* the step near 63/66 of what the stack alone would give. xcentre moves every trip down by half a
-* step and so centres the range on the comparator's own offset (trips 0.1 mV to 0.2 mV high without it)
-xdump vss pflat split split sg13_lv_pmos w=4u l=4u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; 2 unit fingers, trim the step under 0.4 mV
+* xcentre feeds about one unit into o1p at all codes, which sets the step near 63/64 of what the
+* stack alone would give, moves every trip down by half a step and so centres the range on the
+* comparator's own offset (trips 0.1 mV to 0.2 mV high without it)
 xcentre o1p pflat split split sg13_lv_pmos w=0.3u l=0.6u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; about one unit; small, because its drain loads o1p and slows the decision
 
 * steering switches

@@ -195,23 +195,28 @@ Trim step rising at high temperature
    moved the fall by 0.1%). Leakage from the split node's well into the branch drains at 110 C is
    4.5% of each branch's current, but it only moves current between paths: the current that reaches
    the switches is the same as at 27 C. The step is set from the spread instead: two spare fingers
-   go to ground, and a small device feeds about one unit into o1p at all codes, which puts the
+   went to ground, and a small device feeds about one unit into o1p at all codes, which put the
    largest step, at fast, at 0.396 mV and centres the range on the comparator's own offset. Without
    that device the trips sat 0.1 mV to 0.2 mV high, which cut the negative side to -11.97 mV at ss,
    0 C, 1.32 V. A full 2/4 um finger there added its drain to o1p and slowed the decision from 8.8 us
-   to 9.0 us at tt; the 0.3/0.6 um device costs 0.1 us.
+   to 9.0 us at tt; the 0.3/0.6 um device costs 0.1 us. The spare fingers were removed again when
+   the comparator's bias diode went to a quarter unit (below).
 
 Comparator current over budget
    The comparator drew 1.02 uA (comp low) and 1.37 uA (comp high) and the DAC 0.88 uA, against the
    plan's 0.78 uA for both. Two copy branches of a full unit each fed the comparator's pbc diode, two
    more fed the DAC's pflat diode, and the second stage took a full PTAT unit. Each copy is now a
    quarter unit (2/32 um, a unit's gate area, so pbp and pbf carry the same load as before) into a
-   2/32 um NMOS diode, mirrored at half into a diode of eight 2/8 um units in series. The tail is
-   2/8 um units two in series and two in parallel, which is a unit's w/l at eight times the diode's
+   2/32 um NMOS diode. The DAC's side is mirrored at half into a diode of eight 2/8 um units in
+   series, and the comparator's side whole into four 2/8 um units in series. The tail is 2/8 um
+   units two in series and two in parallel, which is a unit's w/l at four times the diode's
    current. The copies of pbp and pbf have the same geometry, so their width error (4% to 5% against
-   a 4/16 um unit, varying 2% with the corner) cancels in the step. Block deck at tt: 0.51 uA with
-   comp low and 0.70 uA with comp high, DAC 0.21 uA, so 0.72 uA and 0.91 uA in all. The whole
-   circuit's power at tt went from 8.39 uW to 7.01 uW.
+   a 4/16 um unit, varying 2% with the corner) cancels in the step. With the comparator's diode at
+   an eighth of a unit the two blocks drew 0.72 uA with comp low and 0.91 uA with comp high at tt.
+   At a quarter unit the block deck gives 0.79 uA with comp low and 0.98 uA with comp high, so the
+   budget is missed by 9 nA.
+   The whole circuit's power at tt is 7.09 uW on the extracted core (7.01 uW on the schematic core
+   with the diode at an eighth).
 
 Second stage at an eighth of a unit
    A second stage of 47 nA (eight 2/8 um in series) with a 0.3/12 um gain device slowed the
@@ -222,7 +227,8 @@ Second stage at an eighth of a unit
    stage is now half a unit (172 nA) with a 0.4/3 um gain device, so o1p trips 10 mV to 18 mV above
    o1m at every corner and the decision is 8.9 us at tt and 9.1 us at ss, 0 C, 1.32 V, against
    8.7 us and 9.0 us for the previous comparator on the same bias stand-ins. With comp high the two
-   blocks still draw 0.91 uA, over the plan's 0.78 uA, and that state stays listed as open.
+   blocks draw more than the plan's 0.78 uA (0.98 uA with the pbc diode at a quarter unit), and
+   that state stays listed as open.
 
 Tap tree
 --------
@@ -587,14 +593,33 @@ Planted fold fault on the extracted core
    and ``make extracted`` rebuilds the simulated netlist. A design-time run of the fault copy gave a
    fold phase margin of 34.5 degrees at tt on the extracted core (61.2 degrees without it).
 
-Comparator on quarter-unit copies, not kept
-   A redesign of the comparator and trim DAC on quarter-unit bias copies met the plan's trim range
-   (at least 12.16 mV each way), step (at most 0.396 mV) and DNL in the block decks at every corner,
-   and drew 0.72 uA with comp low at tt. With it, the core's code-8 temperature sweep at ff,
-   110 C, 1.08 V (``core_trip8_crossed``) stopped at 57.5 C in the clean-clone CI run, and the
-   retry at 57 C found no operating point with plain Newton, 500 iterations a point, or gmin and
-   source stepping. The comparator of the previous run is kept, and the redesign waits on its own
-   branch until the sweep gets through it.
+Comparator bias diode at an eighth of a unit
+   With the comparator on quarter-unit copies, the core's code-8 temperature sweep at ff, 110 C,
+   1.08 V (``core_trip8_crossed``) stopped at 56.5 C, the last point before comp fell, and the first
+   retry found no operating point at 57 C, so the bench ended there. Transients held at 56.0 C and
+   56.5 C, each started from the other side's state, settled to one state each (comp low at 56.0 C,
+   comp high at 56.5 C). The circuit has one solution there, and plain Newton failed to reach it.
+
+   The pbc diode ran at an eighth of a PTAT unit (43 nA at tt), while the tail and the second-stage
+   source on pbc each drew 25 pA to 95 pA of gate current at 56 C. The second-stage source's gate
+   current moved from 25 pA to 87 pA as x2 swung, so x2 reached pbc, and through pbc the tail. In a
+   design-time comparator deck at ff and 1.08 V with a tap that follows temperature, 3 of 20 offsets
+   of the 0.5 C sweep grid stopped at the decision. None stopped with the source's gates driven from
+   pbc through an ideal buffer, and none with the previous comparator (a unit diode). The same diode
+   left the step deck with no operating point at slow (NaN at every node).
+
+   The copy now returns whole into a diode of four 2/8 um units, at a quarter unit. In the same
+   comparator deck 2 of 60 grid offsets still stop (run with the DAC's spare fingers), and the
+   core's sweep at ff, 110 C, 1.08 V gets through on its own grid (56.57 C). Less of the diode's
+   current is lost to leakage, so the tail rose by about 3% and the step at tt fell to 0.372 mV. The
+   DAC's two spare fingers were removed, which puts the step back at 0.385 mV. With them the step
+   deck solved at slow, and without them both block decks again find no operating point there (the
+   step deck's first point, and in the DC deck a fine sweep that starts from the previous sweep's
+   end). The first point at slow is therefore still marginal, and its cause is not found.
+
+   A retry of a sweep at ff and 110 C cannot rescue a stop like this one, because a fresh Newton
+   point at 57 C from the 110 C start-up state does not converge with either comparator, as for the
+   noise estimate above.
 
 Trip sweep stopped at the fold
    In the clean-clone CI run of 3977788 the whole-circuit trip sweep at tt on the extracted core
