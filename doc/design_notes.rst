@@ -215,8 +215,8 @@ Comparator current over budget
    an eighth of a unit the two blocks drew 0.72 uA with comp low and 0.91 uA with comp high at tt.
    At a quarter unit the block deck gives 0.79 uA with comp low and 0.98 uA with comp high, so the
    budget is missed by 9 nA.
-   The whole circuit's power at tt is 7.09 uW on the extracted core (7.01 uW on the schematic core
-   with the diode at an eighth).
+   The whole circuit's power at tt is 7.09 uW on the extracted core, against 7.01 uW recorded with
+   the diode at an eighth.
 
 Second stage at an eighth of a unit
    A second stage of 47 nA (eight 2/8 um in series) with a 0.3/12 um gain device slowed the
