@@ -21,12 +21,12 @@ KELVIN_AT_27 = 300.15
 # below the trip at every code
 TAP_START_V = 0.47
 COARSE_SPAN_V = 0.06
-COARSE_STEP_V = 0.2e-3
+COARSE_STEPS_V = (0.2e-3, 0.25e-3, 0.3e-3, 0.15e-3)
 FINE_BELOW_V = 1e-3
 FINE_SPAN_V = 1.5e-3
 # plain newton stops inside comp's transition with steps of 1 uV and less (at ss, 0 C, code 0 it
 # cannot pass a region about 1 uV wide), and steps of 2.5 uV and more land past it; a sweep
-# stopped there is run again with the next step
+# stopped there is run again with the next step, and so is a coarse one
 FINE_STEPS_V = (2.5e-6, 3e-6, 3.75e-6, 5e-6, 6e-6)
 # supply currents with comp low: the comparator's copy, diode and tail are 1.5 ptat units, the
 # dac's copy, diode and stack 0.54 of a flat unit (a quarter, an eighth and 8/6 of an eighth).
@@ -163,21 +163,24 @@ def after(table, tap):
     return {column: values[first:] for column, values in table.items()}
 
 
+def covered(env, name, code, span, steps, walk=0.0):
+    """The first sweep of the steps given that plain Newton does not stop."""
+    for attempt, step in enumerate(steps):
+        try:
+            return sweep(env, f"{name}_{attempt}", code, span, step, walk=walk)
+        except Stopped as error:
+            stop = error
+    raise BenchError(f"every {name} sweep stopped, the last with {stop}")
+
+
 def rising_trip(env, code):
     """Tap at the rising trip, from a coarse sweep and a fine one that walks up to 1 mV under it."""
     level = env.vdd / 2
-    coarse = sweep(env, f"coarse_{code}", code, COARSE_SPAN_V, COARSE_STEP_V)
+    coarse = covered(env, f"coarse_{code}", code, COARSE_SPAN_V, COARSE_STEPS_V)
     edge = one_edge(coarse["v(taps)"], coarse["v(comp)"], level)
     low = edge - FINE_BELOW_V
-    for attempt, step in enumerate(FINE_STEPS_V):
-        try:
-            fine = sweep(env, f"fine_{code}_{attempt}", code, FINE_SPAN_V, step, walk=low - TAP_START_V)
-        except Stopped as error:
-            stop = error
-            continue
-        fine = after(fine, low)
-        return one_edge(fine["v(taps)"], fine["v(comp)"], level)
-    raise BenchError(f"every fine sweep at code {code} stopped, the last with {stop}")
+    fine = after(covered(env, f"fine_{code}", code, FINE_SPAN_V, FINE_STEPS_V, walk=low - TAP_START_V), low)
+    return one_edge(fine["v(taps)"], fine["v(comp)"], level)
 
 
 def transient(env, name, code, hold, final=None, edge=0):
