@@ -280,6 +280,62 @@ Second stage at an eighth of a unit
    blocks draw more than the plan's 0.78 uA (0.98 uA with the pbc diode at a quarter unit), and
    that state stays listed as open.
 
+No operating point at ss, 0 C
+   Both block decks failed at slow (ss, 0 C, 1.08 V), and which case solved flipped with small
+   changes. Newton from all nodes at zero diverged to NaN there, gmin and source stepping failed,
+   and ngspice then fell back to a transient operating point whose end was not a DC solution: the
+   nand stack's middle node sat at -0.14 V and pflat 30 mV to 80 mV from where its diode puts it.
+   A transient start does not help by itself, because every later op starts again from the
+   models' initial junction guesses. The block benches are now command benches. A supply ramp from
+   the unpowered state, with the tap 30 mV under every trip, writes a start state for each trim
+   code, and every later deck at that code takes it as nodesets and solves with plain Newton only.
+   Each sweep leaves that state and runs upwards, and its first point must be the intended state
+   (comp low, o1p under o1m, o1m between 0.15 V and 0.6 V, both bias copies within 50 mV of their
+   stand-ins, supply currents within 25% of 1.5 PTAT units and 0.54 of a flat unit). The copies
+   are checked at every point.
+
+Plain Newton inside comp's transition
+   With done low, fine sweeps of 1 uV steps or less stop where comp passes 0.1 V to 0.6 V (at
+   slow, code 0, a region about 1 uV wide that no step of 15 nV to 1 uV crossed from either side,
+   nor 500 iterations a point). Feeding xgain's gate from an ideal copy of o1p let the sweep
+   through, so x2 reaches o1p through xgain's gate. The fine sweeps take 2.5 uV steps, which land
+   past that region, and a stopped sweep is run again with 3 uV to 6 uV steps (code 31 at slow
+   needed 3 uV). A coarse sweep is retried the same way: with both bias copies at an eighth of a
+   unit a 0.2 mV step stopped at the trip at tt. The trip's code-8 sweep on the whole circuit
+   stopped at the same place at slow (59.5 C, trip at 59.68 C) and got through on its 0.05 C
+   retry. With done high the rising and
+   falling trips are folds of the DC solution, which plain Newton cannot pass. The old deck's
+   sweeps fell back to gmin stepping from zero during these sweeps, so the block bench no longer
+   reports the hysteresis, which the function bench covers.
+
+Decision runs
+   The decision transients start from the same state and step the tap to 20 mV beyond the trip at
+   1 us and to 0.3 mV past it at 40 us. A ramp through the trip stopped at the crossing at slow
+   ('timestep too small'), and steps do not. They run with a 1 Tohm shunt at every node. Without a
+   shunt the run found no pivot, and 100 Gohm made the rising decision at slow 5% faster
+   (6.33 us against 6.66 us), so the decision at 0.3 mV overdrive is sensitive to pA.
+
+   =========  ==========  ===========  ========  =========  ========  ========
+   corner     code 0      code 63      step      DNL 31-32  idle      decision
+   =========  ==========  ===========  ========  =========  ========  ========
+   slow       +12.33 mV   -12.20 mV    0.389 mV  0.002      0.711 uA  7.90 us
+   tt         +12.07 mV   -12.17 mV    0.385 mV  -0.002     0.788 uA  8.40 us
+   fast       +12.30 mV   -12.43 mV    0.392 mV  -0.071     1.029 uA  6.64 us
+   =========  ==========  ===========  ========  =========  ========  ========
+
+   These are schematic runs of the block benches. The trips and step agree with the old decks at
+   tt and fast within 0.01 mV, and at slow with the old deck's one run that solved. The decision
+   is the falling one at every corner. The old deck gave 8.71 us at tt with no shunt and with the
+   falling run started from an operating point above the trip.
+
+Idle current still 8 nA over
+   At tt with comp low the comparator's copy carries 89.5 nA, the pbc diode 97.5 nA and the tail
+   388 nA. The diode gets 9% more than the copy because xbiasm's drain sits at pbc, well above
+   xbiasn's. The range at tt has 0.6% to spare and the step at fast 2%, so the tail and the DAC
+   current can only be cut together. Both bias copies at an eighth of a unit (1/32 um, the
+   comparator's returned twice, the DAC's whole) gave 0.768 uA, but the step rose to 0.405 mV and the comparator's own
+   share to 0.584 uA, because the narrow copies do not halve their current alike. It was not kept.
+
 Tap tree
 --------
 
