@@ -333,8 +333,22 @@ Idle current still 8 nA over
    388 nA. The diode gets 9% more than the copy because xbiasm's drain sits at pbc, well above
    xbiasn's. The range at tt has 0.6% to spare and the step at fast 2%, so the tail and the DAC
    current can only be cut together. Both bias copies at an eighth of a unit (1/32 um, the
-   comparator's returned twice, the DAC's whole) gave 0.768 uA, but the step rose to 0.405 mV and the comparator's own
-   share to 0.584 uA, because the narrow copies do not halve their current alike. It was not kept.
+   comparator's returned twice, the DAC's whole) gave 0.768 uA, but the step rose to 0.405 mV
+   and the comparator's own share to 0.584 uA, because the narrow copies do not halve their
+   current alike. It was not kept.
+
+Whole circuit at slow with the quarter-unit comparator
+   These runs use the extracted core with the schematic comparator, trim DAC and interface. The
+   start-up bench holds the core alone.
+
+   ===========  ===================================================  ======
+   bench        result at slow                                       limit
+   ===========  ===================================================  ======
+   trip         code 31, trip8 59.68 C, residual 0.246 mV            1 mV (residual)
+   offset       seeds 1 to 3: 0.033 mV to 0.233 mV (codes 23 to 42)  1 mV
+   calibration  done 0.514 ms after the supply                       1 ms
+   startup      seeds 1 and 2: 88.9 us and 91.7 us, one kick each    100 us
+   ===========  ===================================================  ======
 
 Tap tree
 --------
