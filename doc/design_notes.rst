@@ -229,8 +229,136 @@ Comparator offset before trim
    draws only.
 
 Trim range against step
-   A step of at most 0.4 mV and a range of at least +/-12 mV leave a window narrower than the bias
-   spread with 6 bits. Range was kept (+/-15 mV); the step is 0.48 mV at tt and 0.50 mV at fast.
+   A step of at most 0.4 mV and a range of at least +/-12 mV leave a window of 0.381 mV to 0.400 mV
+   for the mean step with 6 bits, less what the comparator's systematic offset takes from one side.
+   The first DAC kept the range (+/-15 mV) at a step of 0.48 mV at tt and 0.50 mV at fast. The step
+   now spans 0.387 mV (ss, 0 C) to 0.396 mV (fast) in the block deck, so the window holds about
+   1% either way.
+
+Block decks on the plan's currents
+   The block decks fed their bias stand-ins with the plan's 0.33 uA PTAT unit and 0.395 uA flat
+   unit. The core gives 0.343 uA and 0.366 uA at tt and 27 C, so in the real circuit the DAC's
+   current against the pair's gm was 11% lower than the decks showed: a deck step of 0.401 mV was
+   about 0.357 mV, and the range about +/-11.3 mV. A design-time sweep of the core from 0 C to
+   110 C (probes of one unit of pbp and pbf) gave the flat unit 0.367 uA at 0 C and 0.361 uA at
+   110 C, and the PTAT unit within 0.4% of proportional to absolute temperature. The decks now use
+   these tt currents, the flat one with its fall at high temperature. The same sweep at the other
+   corners put the flat-to-PTAT ratio (scaled by temperature) within 1.1% of tt at 27 C (-0.9% with
+   resistors high and bipolars low, +1.1% the other way, +0.2% at slow) and 1.5% below tt at 110 C at
+   fast, which the decks do not see.
+
+Trim step rising at high temperature
+   With flat DAC current and PTAT tail the step should not move with temperature, but the deck's
+   step rose 2.9% from 27 C to 110 C at tt. The pair's gm times Ut over its current falls from 0.747
+   to 0.732 (the subthreshold slope rises with temperature), and the comparator's three mirrors
+   deliver 1% less than PTAT at 110 C. A wider or shorter pair does not help (four times the width
+   moved the fall by 0.1%). Leakage from the split node's well into the branch drains at 110 C is
+   4.5% of each branch's current, but it only moves current between paths: the current that reaches
+   the switches is the same as at 27 C. The step is set from the spread instead: two spare fingers
+   went to ground, and a small device feeds about one unit into o1p at all codes, which put the
+   largest step, at fast, at 0.396 mV and centres the range on the comparator's own offset. Without
+   that device the trips sat 0.1 mV to 0.2 mV high, which cut the negative side to -11.97 mV at ss,
+   0 C, 1.32 V. A full 2/4 um finger there added its drain to o1p and slowed the decision from 8.8 us
+   to 9.0 us at tt; the 0.3/0.6 um device costs 0.1 us. The spare fingers were removed again when
+   the comparator's bias diode went to a quarter unit (below).
+
+Comparator current over budget
+   The comparator drew 1.02 uA (comp low) and 1.37 uA (comp high) and the DAC 0.88 uA, against the
+   plan's 0.78 uA for both. Two copy branches of a full unit each fed the comparator's pbc diode, two
+   more fed the DAC's pflat diode, and the second stage took a full PTAT unit. Each copy is now a
+   quarter unit (2/32 um, a unit's gate area, so pbp and pbf carry the same load as before) into a
+   2/32 um NMOS diode. The DAC's side is mirrored at half into a diode of eight 2/8 um units in
+   series, and the comparator's side whole into four 2/8 um units in series. The tail is 2/8 um
+   units two in series and two in parallel, which is a unit's w/l at four times the diode's
+   current. The copies of pbp and pbf have the same geometry, so their width error (4% to 5% against
+   a 4/16 um unit, varying 2% with the corner) cancels in the step. With the comparator's diode at
+   an eighth of a unit the two blocks drew 0.72 uA with comp low and 0.91 uA with comp high at tt.
+   At a quarter unit the block deck gives 0.79 uA with comp low and 0.98 uA with comp high, so the
+   budget is missed by 9 nA.
+   The whole circuit's power at tt is 7.09 uW on the extracted core, against 7.01 uW recorded with
+   the diode at an eighth.
+
+Second stage at an eighth of a unit
+   A second stage of 47 nA (eight 2/8 um in series) with a 0.3/12 um gain device slowed the
+   decision at 0.3 mV overdrive from 8.8 us to 11.1 us at tt. The x2 node then needs o1p well past
+   its trip level before it moves, and a larger gain device on o1p is slower still (1/8 um, 13.5
+   us). Shorter gain devices trip o1p below o1m, which is fast at tt (0.3/3 um, 8.6 us) but at fast
+   drops o1p to 0.15 V, where the loads leave saturation, and the trips move by 1.5 mV. The second
+   stage is now half a unit (172 nA) with a 0.4/3 um gain device, so o1p trips 10 mV to 18 mV above
+   o1m at every corner and the decision is 8.9 us at tt and 9.1 us at ss, 0 C, 1.32 V, against
+   8.7 us and 9.0 us for the previous comparator on the same bias stand-ins. With comp high the two
+   blocks draw more than the plan's 0.78 uA (0.98 uA with the pbc diode at a quarter unit), and
+   that state stays listed as open.
+
+No operating point at ss, 0 C
+   Both block decks failed at slow (ss, 0 C, 1.08 V), and which case solved flipped with small
+   changes. Newton from all nodes at zero diverged to NaN there, gmin and source stepping failed,
+   and ngspice then fell back to a transient operating point whose end was not a DC solution: the
+   nand stack's middle node sat at -0.14 V and pflat 30 mV to 80 mV from where its diode puts it.
+   A transient start does not help by itself, because every later op starts again from the
+   models' initial junction guesses. The block benches are now command benches. A supply ramp from
+   the unpowered state, with the tap 30 mV under every trip, writes a start state for each trim
+   code, and every later deck at that code takes it as nodesets and solves with plain Newton only.
+   Each sweep leaves that state and runs upwards, and its first point must be the intended state
+   (comp low, o1p under o1m, o1m between 0.15 V and 0.6 V, both bias copies within 50 mV of their
+   stand-ins, supply currents within 25% of 1.5 PTAT units and 0.54 of a flat unit). The copies
+   are checked at every point.
+
+Plain Newton inside comp's transition
+   With done low, fine sweeps of 1 uV steps or less stop where comp passes 0.1 V to 0.6 V (at
+   slow, code 0, a region about 1 uV wide that no step of 15 nV to 1 uV crossed from either side,
+   nor 500 iterations a point). Feeding xgain's gate from an ideal copy of o1p let the sweep
+   through, so x2 reaches o1p through xgain's gate. The fine sweeps take 2.5 uV steps, which land
+   past that region, and a stopped sweep is run again with 3 uV to 6 uV steps (code 31 at slow
+   needed 3 uV). A coarse sweep is retried the same way: with both bias copies at an eighth of a
+   unit a 0.2 mV step stopped at the trip at tt. The trip's code-8 sweep on the whole circuit
+   stopped at the same place at slow (59.5 C, trip at 59.68 C) and got through on its 0.05 C
+   retry. With done high the rising and
+   falling trips are folds of the DC solution, which plain Newton cannot pass. The old deck's
+   sweeps fell back to gmin stepping from zero during these sweeps, so the block bench no longer
+   reports the hysteresis, which the function bench covers.
+
+Decision runs
+   The decision transients start from the same state and step the tap to 20 mV beyond the trip at
+   1 us and to 0.3 mV past it at 40 us. A ramp through the trip stopped at the crossing at slow
+   ('timestep too small'), and steps do not. They run with a 1 Tohm shunt at every node. Without a
+   shunt the run found no pivot, and 100 Gohm made the rising decision at slow 5% faster
+   (6.33 us against 6.66 us), so the decision at 0.3 mV overdrive is sensitive to pA.
+
+   =========  ==========  ===========  ========  =========  ========  ========
+   corner     code 0      code 63      step      DNL 31-32  idle      decision
+   =========  ==========  ===========  ========  =========  ========  ========
+   slow       +12.33 mV   -12.20 mV    0.389 mV  0.002      0.711 uA  7.90 us
+   tt         +12.07 mV   -12.17 mV    0.385 mV  -0.002     0.788 uA  8.40 us
+   fast       +12.30 mV   -12.43 mV    0.392 mV  -0.071     1.029 uA  6.64 us
+   =========  ==========  ===========  ========  =========  ========  ========
+
+   These are schematic runs of the block benches. The trips and step agree with the old decks at
+   tt and fast within 0.01 mV, and at slow with the old deck's one run that solved. The decision
+   is the falling one at every corner. The old deck gave 8.71 us at tt with no shunt and with the
+   falling run started from an operating point above the trip.
+
+Idle current still 8 nA over
+   At tt with comp low the comparator's copy carries 89.5 nA, the pbc diode 97.5 nA and the tail
+   388 nA. The diode gets 9% more than the copy because xbiasm's drain sits at pbc, well above
+   xbiasn's. The range at tt has 0.6% to spare and the step at fast 2%, so the tail and the DAC
+   current can only be cut together. Both bias copies at an eighth of a unit (1/32 um, the
+   comparator's returned twice, the DAC's whole) gave 0.768 uA, but the step rose to 0.405 mV
+   and the comparator's own share to 0.584 uA, because the narrow copies do not halve their
+   current alike. It was not kept.
+
+Whole circuit at slow with the quarter-unit comparator
+   These runs use the extracted core with the schematic comparator, trim DAC and interface. The
+   start-up bench holds the core alone.
+
+   ===========  ===================================================  ======
+   bench        result at slow                                       limit
+   ===========  ===================================================  ======
+   trip         code 31, trip8 59.68 C, residual 0.246 mV            1 mV (residual)
+   offset       seeds 1 to 3: 0.033 mV to 0.233 mV (codes 23 to 42)  1 mV
+   calibration  done 0.514 ms after the supply                       1 ms
+   startup      seeds 1 and 2: 88.9 us and 91.7 us, one kick each    100 us
+   ===========  ===================================================  ======
 
 Tap tree
 --------
@@ -630,14 +758,33 @@ Planted fold fault on the extracted core
    and ``make extracted`` rebuilds the simulated netlist. A design-time run of the fault copy gave a
    fold phase margin of 34.5 degrees at tt on the extracted core (61.2 degrees without it).
 
-Comparator on quarter-unit copies, not kept
-   A redesign of the comparator and trim DAC on quarter-unit bias copies met the plan's trim range
-   (at least 12.16 mV each way), step (at most 0.396 mV) and DNL in the block decks at every corner,
-   and drew 0.72 uA with comp low at tt. With it, the core's code-8 temperature sweep at ff,
-   110 C, 1.08 V (``core_trip8_crossed``) stopped at 57.5 C in the clean-clone CI run, and the
-   retry at 57 C found no operating point with plain Newton, 500 iterations a point, or gmin and
-   source stepping. The comparator of the previous run is kept, and the redesign waits on its own
-   branch until the sweep gets through it.
+Comparator bias diode at an eighth of a unit
+   With the comparator on quarter-unit copies, the core's code-8 temperature sweep at ff, 110 C,
+   1.08 V (``core_trip8_crossed``) stopped at 56.5 C, the last point before comp fell, and the first
+   retry found no operating point at 57 C, so the bench ended there. Transients held at 56.0 C and
+   56.5 C, each started from the other side's state, settled to one state each (comp low at 56.0 C,
+   comp high at 56.5 C). The circuit has one solution there, and plain Newton failed to reach it.
+
+   The pbc diode ran at an eighth of a PTAT unit (43 nA at tt), while the tail and the second-stage
+   source on pbc each drew 25 pA to 95 pA of gate current at 56 C. The second-stage source's gate
+   current moved from 25 pA to 87 pA as x2 swung, so x2 reached pbc, and through pbc the tail. In a
+   design-time comparator deck at ff and 1.08 V with a tap that follows temperature, 3 of 20 offsets
+   of the 0.5 C sweep grid stopped at the decision. None stopped with the source's gates driven from
+   pbc through an ideal buffer, and none with the previous comparator (a unit diode). The same diode
+   left the step deck with no operating point at slow (NaN at every node).
+
+   The copy now returns whole into a diode of four 2/8 um units, at a quarter unit. In the same
+   comparator deck 2 of 60 grid offsets still stop (run with the DAC's spare fingers), and the
+   core's sweep at ff, 110 C, 1.08 V gets through on its own grid (56.57 C). Less of the diode's
+   current is lost to leakage, so the tail rose by about 3% and the step at tt fell to 0.372 mV. The
+   DAC's two spare fingers were removed, which puts the step back at 0.385 mV. With them the step
+   deck solved at slow, and without them both block decks again find no operating point there (the
+   step deck's first point, and in the DC deck a fine sweep that starts from the previous sweep's
+   end). The first point at slow is therefore still marginal, and its cause is not found.
+
+   A retry of a sweep at ff and 110 C cannot rescue a stop like this one, because a fresh Newton
+   point at 57 C from the 110 C start-up state does not converge with either comparator, as for the
+   noise estimate above.
 
 Trip sweep stopped at the fold
    In the clean-clone CI run of 3977788 the whole-circuit trip sweep at tt on the extracted core
