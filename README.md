@@ -121,7 +121,7 @@ done a comp-switched current lowers the falling threshold by about 1 mV.
 |---|---|
 | analog/ | one SPICE subcircuit a block: ota, reference, startup, ladder (written by sizing/ladder.py), tap_tree, core, comparator, trim_dac, interface, scitrip |
 | rtl/ | cal_engine.sv and its d_cosim wrapper |
-| benches/ | ngspice decks and the command benches' scripts (state.py holds the start-up-then-Newton machinery they share); benches/block/ holds block-level decks whose biases come from kit diodes fed by current sources, and which judge no row |
+| benches/ | ngspice decks and the command benches' scripts (state.py holds the start-up-then-Newton machinery they share); benches/block/ holds block-level benches whose biases come from kit diodes fed by current sources; the comparator's dc and step benches start from a supply ramp and judge the trim and decision rows, and the tap tree, noise and offset decks judge no row |
 | sizing/ | gm/ID sweep deck and sizing scripts, the ladder generator |
 | signoff/ | scitrip.toml (the specification's rows and the project's own), crossings.toml (supply ramps, supply steps and operating points at the corners and crossings), core.toml (the drawn blocks of the core), the locked limits and the pending list; slow/ramps.toml holds the benches run by hand outside CI (`make slow-ramps`) |
 | tests/ | unit tests of the measurement and sizing code; tests/cases/ holds the project's own test inputs |
