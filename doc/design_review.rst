@@ -179,8 +179,10 @@ R2: floating code pin and a kick that saturates the pair
        falls no lower than 0.49 V (0.32 V before) and the high verdict does not fire.
    * - Test or run
      - ``startup`` at tt, slow and fast, 10 seeds each: every run finishes and no log holds a
-       source without a value. The 10 ms ramp at tt still stops in Q1 at 4.48 ms (vdd 0.53 V),
-       where the kick cycles because the loop cannot hold itself; listed in ``signoff/pending``.
+       source without a value. Below about 0.7 V the kick cycles because the loop cannot hold
+       itself. With trtol=1 the 10 ms ramps finish at tt, slow and fast (``make slow-ramps``),
+       and the 100 ms ramp at tt still stops in Q1, at 49.8 ms (vdd 0.60 V) in its best run;
+       listed in ``signoff/pending``.
        Every transient deck that solves an unpowered first point now carries a 1 Tohm shunt at
        every node, after KLU noted a singular matrix at the start-up's node s1 there in start-up
        and offset runs (design note "Singular matrix at the unpowered point under KLU").
