@@ -223,19 +223,20 @@ def joined(first, second, after):
     return {column: [first[column][index] for index in keep] + second[column] for column in first}
 
 
-def covered_sweep(folder, name, write, columns, start, stop, step, check):
+def covered_sweep(folder, name, write, columns, start, stop, step, check, retry_steps=RETRY_STEPS,
+                  fine_before=FINE_BEFORE):
     """A sweep from start to stop that gets past points where plain Newton stops.
 
     write(start, stop, step) gives the deck, check(table) refuses a table whose state is wrong. Where
-    a sweep stops, the next one starts FINE_BEFORE before the stop, from the same starting state, with
-    the next of RETRY_STEPS, and runs to the end. ngspice's dc sweep can drop its last point to
+    a sweep stops, the next one starts fine_before before the stop, from the same starting state, with
+    the next of retry_steps, and runs to the end. The defaults are for temperature sweeps in C. ngspice's dc sweep can drop its last point to
     rounding (54 C to 56 C in 0.05 C steps gives 40 points), so each deck is given a stop half a step
     further on.
     """
     direction = 1 if step > 0 else -1
     table = None
     first = start
-    for attempt, pitch in enumerate((abs(step), *RETRY_STEPS)):
+    for attempt, pitch in enumerate((abs(step), *retry_steps)):
         pitch *= direction
         label = name if attempt == 0 else f"{name}_retry{attempt}"
         part, stopped = run_sweep(folder, label, write(first, stop + pitch / 2, pitch), columns, first, stop, pitch)
@@ -243,10 +244,10 @@ def covered_sweep(folder, name, write, columns, start, stop, step, check):
         table = part if table is None else joined(table, part, first)
         if not stopped:
             return table
-        first = part["sweep"][-1] - direction * FINE_BEFORE
-        if attempt < len(RETRY_STEPS):
+        first = part["sweep"][-1] - direction * fine_before
+        if attempt < len(retry_steps):
             # the next retry's steps must tile the rest of the sweep
-            following = RETRY_STEPS[attempt]
+            following = retry_steps[attempt]
             first = stop - direction * math.ceil(direction * (stop - first) / following - 1e-9) * following
     raise BenchError(f"{name}: every retry stopped, the last at {table['sweep'][-1]:g}")
 

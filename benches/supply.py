@@ -12,9 +12,13 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 from measure import check_states, largest_difference_mv, span_mv  # noqa: E402
-from state import deck, points, read_state, read_table, report, signoff_env, simulate  # noqa: E402
+from state import covered_sweep, deck, read_state, report, signoff_env, simulate  # noqa: E402
 
 STEP_V = 0.01
+# a point where plain newton stops is swept again from 20 mV before it with finer steps (at fast the
+# sweep down stopped at 1.03 V, where the ladder's ptat copy leaves saturation)
+RETRY_STEPS_V = (0.005, 0.002, 0.004)
+FINE_BEFORE_V = 0.02
 # (name, start-up supply, end of the sweep)
 SWEEPS = (("up", 1.08, 1.32), ("down", 1.32, 1.0))
 COLUMNS = ("v(vref)", "ptat_ua", "ab_mv", "v(vdd)")
@@ -29,21 +33,22 @@ def run(folder, header, netlist, root, name, start_v, stop_v):
     started = f".param supply={start_v:g}"
     simulate(folder, f"startup_{name}", deck(header, netlist, root / "benches/loop_startup.inc", root, started,
                                               f"scitrip core start-up at {start_v:g} V"), newton_only=False)
-    params = "\n".join([
-        started,
-        f".csparam sweep_start={start_v:g}",
-        f".csparam sweep_stop={stop_v:g}",
-        f".csparam sweep_step={step_v:g}",
-        read_state(folder),
-    ])
-    written = folder / f"sweep_{name}.txt"
-    simulate(folder, f"sweep_{name}", deck(header, netlist, root / "benches/supply_sweep.inc", root, params,
-                                            f"scitrip core supply sweep {name}"))
-    shutil.move(folder / "sweep.txt", written)
-    (folder / "state.ic").rename(folder / f"state_{name}.ic")
-    table = read_table(written, COLUMNS, points(start_v, stop_v, STEP_V))
-    check_sweep(table)
-    return table
+    state = read_state(folder)
+    shutil.copy(folder / "state.ic", folder / f"state_{name}.ic")
+
+    def write(first_v, last_v, step):
+        params = "\n".join([
+            started,
+            f".csparam sweep_start={first_v:g}",
+            f".csparam sweep_stop={last_v:g}",
+            f".csparam sweep_step={step:g}",
+            state,
+        ])
+        return deck(header, netlist, root / "benches/supply_sweep.inc", root, params,
+                    f"scitrip core supply sweep {name}")
+
+    return covered_sweep(folder, f"sweep_{name}", write, COLUMNS, start_v, stop_v, step_v, check_sweep,
+                         retry_steps=RETRY_STEPS_V, fine_before=FINE_BEFORE_V)
 
 
 def measure():

@@ -214,6 +214,25 @@ def test_covered_sweep_retries_downwards_and_fails_when_every_retry_stops(monkey
     assert calls[2][2] == pytest.approx(-0.01)
 
 
+def test_covered_sweep_takes_its_own_retry_steps_in_volts(monkeypatch):
+    calls = []
+
+    def fake(folder, name, text, columns, start, stop, step):
+        calls.append((name, start, step))
+        values = grid(start, stop, step)
+        if name == "down":
+            values = grid(1.32, 1.04, -0.01)
+        return {"sweep": values, "v": values}, name == "down"
+
+    monkeypatch.setattr(state, "run_sweep", fake)
+    table = state.covered_sweep("run", "down", lambda *sweep: "", ("v",), 1.32, 1.0, -0.01, lambda part: None,
+                                retry_steps=(0.005, 0.002), fine_before=0.02)
+    assert calls[1][0] == "down_retry1"
+    assert calls[1][1:] == (pytest.approx(1.06), pytest.approx(-0.005))
+    assert table["sweep"][-1] == pytest.approx(1.0)
+    assert len(table["sweep"]) == 26 + 13
+
+
 def test_covered_sweep_pads_each_deck_by_half_a_step(monkeypatch):
     written = []
     monkeypatch.setattr(state, "run_sweep", lambda folder, name, text, columns, start, stop, step: (
