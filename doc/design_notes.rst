@@ -803,12 +803,18 @@ Singular matrix at the unpowered point under KLU
    model warns of voltages beyond its vmax (882 lines), and the pivot at s1 falls under KLU's
    threshold in some runs. The same deck, run four times by hand from the copy of offset slow seed
    5, noted the singular matrix each time, and once in an earlier run did not, so ngspice's outcome
-   there is not repeatable. With a 1 Tohm shunt at every node (rshunt, 1 pA at full supply) the
-   point solved by plain Newton in four runs out of four, with no warning, and in a design-time
-   offset run at slow (seeds 1 to 3) only seed 3 needed gmin stepping, with no singular matrix.
-   Every transient deck that solves an unpowered first point now carries the shunt, as the trip
-   sweep already did. The decks that start with uic solve no first point and carry none: with the
-   shunt, the fold bench's start-up at slow noted a singular matrix at a resistor's internal node
-   and stopped in an npn at 60 us.
-   The 9 of 30 mismatch seeds of the core's trip that stopped under KLU (extracted ladder node
-   net_74_7_83) are listed with the stretch rows.
+   there is not repeatable. A 1 Tohm shunt at every node (rshunt) let that case solve by plain
+   Newton, but in the clean-clone CI run of 78ff286, with the shunt in every deck that solved an
+   unpowered first point, calibration and function at slow still noted a singular matrix at a
+   pmos's internal node and start-up tt seed 4 at s1, each with the same 882 resistor warnings.
+   In the decks that start with uic (loop, fold and trip start-ups) the shunt also stopped the
+   fold bench's start-up at slow, with a singular matrix at a resistor's internal node and a stop
+   in an npn at 60 us, so those decks carry none. Starting with uic instead solves no op: the
+   supply starts at zero, so the state with every node at 0 V is the exact first point. Start-up
+   tt seed 4 (a copy of the CI deck, run by hand) and calibration at slow (signoff sim) gave the
+   same figures to every printed digit (56.8097 us and 58.4056 us, 0.514008 ms) with no singular
+   matrix, no gmin stepping and no resistor warning. That change is on branch uic-start and has
+   not been through CI, so this version keeps the shunt and the notes are listed.
+   The 9 of 30 mismatch seeds of the core's trip that stopped under KLU in the run of d3dbe8a (8 of
+   30 in the run of bf6779a) aborted their dc sweep with "matrix is singular" at the fold near the
+   trip, which the sweep now retries as a solver stop, as it did the stop by iteration count.
