@@ -570,6 +570,14 @@ Transient op in place of an operating point
    Note that ``optran 0 ...`` switches Newton itself off, and that ``optran`` with a supply ramp
    leaves every source at zero for the points of a following sweep.
 
+Fallbacks that leave no note
+   Two behaviours of ngspice 45 seen in the comparator's block benches: an op run after a tran in
+   the same deck took 604 iterations and printed no fallback note, so a log without a note does not
+   prove a plain Newton solution there; and option gminsteps=0 set in the control section without
+   srcsteps=0 gave a wrong operating point with no warning (vdd read 0 V, inner nodes 0.1 V to
+   0.3 V below ground). The Newton-only decks set both options and optran, and solve no op after a
+   tran.
+
 Sources with a DC value
    ngspice 45 uses a source's DC value for the op that starts a transient, so ``dc ... pwl(...)``
    gives no ramp. Start-up decks use pwl-only sources and the Newton-only decks DC-only sources.
