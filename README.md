@@ -24,52 +24,60 @@ SystemVerilog. It runs from 1.08 V to 1.32 V over 0 C to 110 C with a 100 kHz cl
 ## Results
 
 Every figure below was printed by the `signoff run` of its configuration (scitrip, crossings, core)
-inside `make test` on a clean clone (`.ci/run`), and the table was written from those runs by
-`make results-doc`. The last column says whether a figure comes from the schematic or from an
+inside `make test` in the clean-clone CI run (`.ci/run`) of commit bf353ef, and the table was
+written from those runs by `make results-doc`. The last column says whether a figure comes from the schematic or from an
 extracted layout. The whole core is drawn (`doc/layout_core.png`), and the detector's and the
 core's configurations simulate its extraction (`make extracted`, Magic's netlist without the shorted
 npn dummies); the comparator, trim DAC and interface are schematics, joined to the core by
-estimated wire loads. signoff labels a deck's rows "configured", which here means the same
-netlists. The crossings' configuration runs the core's schematic. Nothing here comes
+estimated wire loads. signoff's own report calls these netlists "schematic" or "configured"; both
+mean the configuration's netlists, with the extracted core. The crossings' configuration runs the core's schematic. Nothing here comes
 from a model yet. A range is the least and greatest figure over the
 mismatch seeds. A limit marked stretch gates nothing.
 
 <!-- results: written by doc/results.py from build/signoff/*/spec/values.csv -->
 | row | limit | tt | slow | fast | unit | from |
 |---|---|---|---|---|---|---|
-| scitrip: power | <= 12 | 8.39 |  |  | uW | schematic |
-| scitrip: trip8 | >= 53, <= 63 | 57.62 | 59.28 | 56.62 | C | schematic |
-| scitrip: offset | <= 1 |  | 0.0185 to 0.3088 | 0.1082 to 0.3354 | mV | schematic |
-| scitrip: calibration | <= 1 | 0.4541 | 0.514 | 0.4242 | ms | schematic |
-| scitrip: phase_margin | >= 45 | 64.9 | 62.95 | 69.9 | deg | schematic |
-| scitrip: function_typical | <= 0 | 0 |  |  | codes | schematic |
-| scitrip: function | <= 0 | 0 | 0 | 0 | codes | schematic |
-| scitrip: startup | <= 100 | 56.54 to 58.63 | 82.64 to 87.04 | 41.48 to 43.41 | us | schematic |
-| scitrip: power_low | <= 6, stretch | 8.39 |  |  | uW | schematic |
-| scitrip: supply_hysteresis | <= 0.1 | 0.0003866 | 0.0001293 | 0.0001887 | mV | schematic |
-| scitrip: residual_at_trip | <= 1 | 0.009431 | 0.0959 | 0.03299 | mV | schematic |
-| scitrip: core_trip8 | >= 54, <= 62 | 57.53 | 59.1 | 56.51 | C | schematic |
-| scitrip: fold_phase_margin | >= 45 | 64.9 | 62.95 | 57.04 | deg | schematic |
-| scitrip: fold_gain_margin | >= 10 | 10.84 | 10.36 | 11.3 | dB | schematic |
+| scitrip: power | <= 12 | 7.066 |  |  | uW | extracted core, other blocks schematic |
+| scitrip: trip8 | >= 53, <= 63 | 57.88 | 59.78 | 56.39 | C | extracted core, other blocks schematic |
+| scitrip: offset | <= 1 |  | 0.0051 to 0.4698 | 0.0023 to 0.2993 | mV | extracted core, other blocks schematic |
+| scitrip: calibration | <= 1 | 0.4641 | 0.514 | 0.4242 | ms | extracted core, other blocks schematic |
+| scitrip: phase_margin | >= 45 | 65.26 | 64 | 69.71 | deg | extracted core, other blocks schematic |
+| scitrip: function_typical | <= 0 | 0 |  |  | codes | extracted core, other blocks schematic |
+| scitrip: function | <= 0 | 0 | 0 | 0 | codes | extracted core, other blocks schematic |
+| scitrip: startup | <= 100 | 57.37 to 59.91 | 83.58 to 89.85 | 40.33 to 42.74 | us | configured |
+| scitrip: power_low | <= 6, stretch | 7.066 |  |  | uW | extracted core, other blocks schematic |
+| scitrip: residual_at_trip | <= 1 | 0.1324 | 0.2491 | 0.1557 | mV | extracted core, other blocks schematic |
+| scitrip: core_trip8 | >= 54, <= 62 | 57.69 | 59.5 | 56.4 | C | extracted core, other blocks schematic |
+| scitrip: fold_phase_margin | >= 45 | 60.84 | 64 | 51.78 | deg | extracted core, other blocks schematic |
+| scitrip: fold_gain_margin | >= 10 | 10.93 | 10.66 | 11.7 | dB | extracted core, other blocks schematic |
+| scitrip: fold_ring_overshoot | <= 23 | 8.866 | 8.04 | 11.51 | % | extracted core, other blocks schematic |
+| scitrip: fold_ring_swings | <= 2 | 1 | 1 | 2 | swings | extracted core, other blocks schematic |
+| scitrip: trim_reach_up | >= 12 | 12.07 | 12.33 | 12.3 | mV | extracted core, other blocks schematic |
+| scitrip: trim_reach_down | >= 12 | 12.17 | 12.2 | 12.43 | mV | extracted core, other blocks schematic |
+| scitrip: trim_step | <= 0.4 | 0.3848 | 0.3893 | 0.3925 | mV | extracted core, other blocks schematic |
+| scitrip: trim_dnl_mid | <= 0.5 | 0.001844 | 0.001873 | 0.07089 | steps | extracted core, other blocks schematic |
+| scitrip: comparator_idle_current | <= 0.78 | 0.7881 |  |  | uA | extracted core, other blocks schematic |
+| scitrip: comparator_decision | <= 10 | 8.401 | 7.898 | 6.636 | us | extracted core, other blocks schematic |
+| scitrip: startup_kicks | <= 1 | 1 | 1 | 1 | kicks | configured |
 
 | row | limit | tt | slow | fast | fast_low | res_high_hbt_low | res_low_hbt_high | unit | from |
 |---|---|---|---|---|---|---|---|---|---|
 | crossings: supply_step_done | <= 0 | 0 | 0 | 0 |  |  |  | drops | schematic |
 | crossings: supply_step_flag | <= 0 | 0 | 0 | 0 |  |  |  | errors | schematic |
 | crossings: supply_step_near_flag | <= 0 | 0 |  |  |  |  |  | errors | schematic |
-| crossings: saturation_margin | >= 20 | 71.78 | 72.77 | -117.6 | -117.4 | 71.33 | 71.81 | mV | schematic |
+| crossings: saturation_margin | >= 20 | 71.78 | 78.51 | -118.3 | -118.1 | 71.32 | 71.94 | mV | schematic |
 | crossings: en_late_ready_rises | <= 1 | 1 |  |  |  |  |  | rises | schematic |
-| crossings: en_late_vref_at_ready | <= 5 | 0.0109 |  |  |  |  |  | mV | schematic |
-| crossings: en_tied_ready_rises | <= 1 | 1 | 1 | 1 | 1 | 1 | 1 | rises | schematic |
-| crossings: en_tied_vref_at_ready | <= 5 | 0.6693 | 0.0009693 | 1.522 | 0.8445 | 0.6502 | 0.7022 | mV | schematic |
-| crossings: en_tied_ready_supply | >= 1 | 1.131 | 1.08 | 1.097 | 1.08 | 1.144 | 1.12 | V | schematic |
-| crossings: core_trip8_crossed | >= 54, <= 62 |  |  |  | 56.57 | 54.45 | 61.56 | C | schematic |
+| crossings: en_late_vref_at_ready | <= 5 | 0.009364 |  |  |  |  |  | mV | schematic |
+| crossings: core_trip8_crossed | >= 54, <= 62 |  |  |  | 56.46 | 54.61 | 61.72 | C | schematic |
 | crossings: en_low_ready_rises | <= 1 | 1 |  |  |  |  |  | rises | schematic |
-| crossings: en_low_vref_at_ready | <= 5 | 0.01073 |  |  |  |  |  | mV | schematic |
+| crossings: en_low_vref_at_ready | <= 5 | 0.009214 |  |  |  |  |  | mV | schematic |
 
-| row | limit | tt | slow | fast | unit | from |
-|---|---|---|---|---|---|---|
-| core: tap_select | <= 0.5 | 0.2478 | 0.239 | 0.3576 | C | layout |
+| row | limit | tt | slow | fast | fast_low | res_high_hbt_low | res_low_hbt_high | unit | from |
+|---|---|---|---|---|---|---|---|---|---|
+| core: tap_select | <= 0.5 | 0.2477 | 0.239 | 0.3166 | 0.3133 | 0.2447 | 0.2513 | C | layout |
+| core: en_tied_ready_rises | <= 1 | 1 | 1 | 1 | 1 | 1 | 1 | rises | layout |
+| core: en_tied_vref_at_ready | <= 5 | 1.495 | 0.04125 | 1.862 | 0.8213 | 1.542 | 1.462 | mV | layout |
+| core: en_tied_ready_supply | >= 1 | 1.144 | 1.08 | 1.11 | 1.08 | 1.158 | 1.131 | V | layout |
 <!-- end of results -->
 
 Rows not yet met or not yet built are listed, with their reasons, in `signoff/pending`.
