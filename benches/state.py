@@ -229,9 +229,9 @@ def covered_sweep(folder, name, write, columns, start, stop, step, check, retry_
 
     write(start, stop, step) gives the deck, check(table) refuses a table whose state is wrong. Where
     a sweep stops, the next one starts fine_before before the stop, from the same starting state, with
-    the next of retry_steps, and runs to the end. The defaults are for temperature sweeps in C. ngspice's dc sweep can drop its last point to
-    rounding (54 C to 56 C in 0.05 C steps gives 40 points), so each deck is given a stop half a step
-    further on.
+    the next of retry_steps, and runs to the end. The defaults are for temperature sweeps in C.
+    ngspice's dc sweep can drop its last point to rounding (54 C to 56 C in 0.05 C steps gives 40
+    points), so each deck is given a stop half a step further on.
     """
     direction = 1 if step > 0 else -1
     table = None

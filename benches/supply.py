@@ -15,8 +15,8 @@ from measure import check_states, largest_difference_mv, span_mv  # noqa: E402
 from state import covered_sweep, deck, read_state, report, signoff_env, simulate  # noqa: E402
 
 STEP_V = 0.01
-# a point where plain newton stops is swept again from 20 mV before it with finer steps (at fast the
-# sweep down stopped at 1.03 V, where the ladder's ptat copy leaves saturation)
+# a point where plain newton stops is swept again from 20 mV before it with finer steps; at fast the
+# sweep down stops at 1.03 V with a singular matrix at the ladder's ptat copy, cause not found
 RETRY_STEPS_V = (0.005, 0.002, 0.004)
 FINE_BEFORE_V = 0.02
 # (name, start-up supply, end of the sweep)
