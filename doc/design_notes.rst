@@ -570,6 +570,16 @@ Transient op in place of an operating point
    Note that ``optran 0 ...`` switches Newton itself off, and that ``optran`` with a supply ramp
    leaves every source at zero for the points of a following sweep.
 
+Supply sweep stopped at fast
+   In the clean-clone CI runs of 78ff286 and bf353ef the supply bench's sweep down at fast stopped
+   at 1.03 V with a singular matrix at the ladder's PTAT copy on the extracted core; tt and slow
+   swept to 1.0 V, and the run of bf6779a, before the core's leakage changes and the thick-oxide
+   tap tree, swept to 1.0 V at fast too. At 1.04 V, the last point solved, pbp sat at 0.563 V, the
+   ladder top at 0.660 V and ready was high with no start-up verdict moving, so the copy is in
+   saturation. The sweep now retries a stop with finer steps, but the retry from 1.06 V stopped at
+   its first point, and one sweep in 2 mV steps (a copy of the CI deck, by hand) stopped before it
+   wrote a point. The cause is not found; listed in ``signoff/pending``.
+
 Fallbacks that leave no note
    Two behaviours of ngspice 45 seen in the comparator's block benches: an op run after a tran in
    the same deck took 604 iterations and printed no fallback note, so a log without a note does not
