@@ -45,26 +45,31 @@ Plan review
      - The trip budget assumed a Vbe of 0.78 V and left out crossed corners.
      - high
      - Budget rebuilt on the kit's Vbe (0.62 V at 0.165 uA per unit, 27 C).
-     - ``trip`` at every corner; the crossed-corner runs outside CI are pending.
+     - ``trip`` at every corner; ``core_trip`` at the three crossings (row ``core_trip8_crossed``
+       in ``signoff/crossings.toml``).
    * - 5
      - Two clock cycles per SAR bit behind a two-flop synchroniser decide on the previous trial.
      - medium
      - Three cycles per bit; the comparator has one clock period to settle after a trial.
      - ``offset`` (slow and fast, 10 seeds) and ``calibration`` run the SAR through the transistor
-       comparator. The engine's own bench with a lagging comparator model is pending.
+       comparator. The engine's Verilator bench (``logic``, row ``logic_bench``) runs every search
+       against a comparator model that settles 9.9 us after each trial as well as at once.
    * - 6
      - A shared bias makes the trim step scale with temperature, so a part calibrated at 0 C keeps
        up to 1.9 mV at 58 C.
      - medium
      - The comparator tail is a PTAT copy from pbp and the DAC takes the flat current from pbf.
-     - ``offset`` at slow and fast. The run calibrating at 0 C and 110 C and reading at 58 C is
-       pending.
+     - ``offset`` at slow and fast. ``trip`` calibrates at the corner's temperature (0 C at slow,
+       110 C at fast) and reads the residual where the code-8 sweep trips, near 58 C (row
+       ``residual_at_trip``).
    * - 7
      - ready showed only that the loop ran, so a slow ramp calibrated near 0.95 V.
      - high
      - ready needs the loop running and vdd - vref above a PMOS threshold (0.98 V at tt, 1.02 V at
        slow on a 400 us ramp). A result at code 0 or 63 is retried once.
-     - ``calibration`` at every corner. The 10 ms and 100 ms ramps are pending.
+     - ``calibration`` at every corner; ``ramp_en_tied`` on the drawn core at six corners (row
+       ``en_tied_ready_supply`` in ``signoff/core.toml``). The 10 ms ramps run by hand
+       (``make slow-ramps``); the 100 ms ramp has not finished (``signoff/pending``, slow-ramps).
    * - 8
      - With mirror mismatch, the zero-current state is stable up to 22 to 46% of the operating
        current; a start-up that lets go early leaves the loop dead.
@@ -111,16 +116,17 @@ Second reading
      - A tap tree with code[0] and code[1] swapped passes every transistor row, because only code 8
        is swept and the function bench sees all flags equal at 0 C and 110 C.
      - high
-     - Not built yet: the model's block run will drive the code pins of the transistor core and read
-       all 16 tap ratios through the tree.
-     - Pending with the model bench.
+     - The drawn resistor array and tap tree are read through their code pins for all 16 codes
+       against 283.15 / (283.15 + 6 n); a miswired tree moves a threshold by 6 C or more.
+     - ``tap_select`` (row ``tap_select`` in ``signoff/core.toml``, at most 0.5 C, extracted, six
+       corners). The model's block run will read the same ratios (pending with the model).
    * - C
      - The collector folds are local loops (gain about 17, three poles) that the probe at the main
        loop does not see.
      - medium
-     - 0.6 pF at nodes A and B makes each node's pole dominate its fold loop.
-     - Not covered yet: a loop bench that opens each fold is pending. The ``loop`` bench sees only
-       the main loop.
+     - Each fold is opened on its own and compensated by a zero (R6 below).
+     - ``fold_loop`` (rows ``fold_phase_margin`` and ``fold_gain_margin`` at every corner) and
+       ``fold_ring``.
    * - D
      - On a 100 ms ramp with en tied high, calibration can end below 1.08 V and keep a wrong trim.
      - medium
@@ -300,9 +306,12 @@ R7: comparator resting at mid-rail
      - The hysteresis current is steered from a fixed bleeder and the comparator's bias is its
        own. comp now spends 0.26 us in all between 10% and 90% of the supply after done at tt.
    * - Test or run
-     - ``function`` at tt (about 5 CPU minutes, was 12 to 15): a falling step from code 1 to code
-       4 with the hysteresis engaged, and ``comp_midrail_us``. The step now fails at tt on the
-       comparator and reference limit cycle of the trip8 row, which a sampled flag cannot see. The .noise estimate at the code-8
+     - ``function`` at tt, slow and fast (about 5 CPU minutes at tt, was 12 to 15): a falling step
+       from code 1 to code 4 with the hysteresis engaged, and ``comp_midrail_us``. The post step
+       fails the bench when the flag does not fall at that step, so the rows ``function_typical``
+       and ``function`` hold it at every corner. The limit cycle between comparator and reference
+       that first broke the step at tt was removed by giving the trim DAC its own flat bias
+       (design note "Comparator and reference limit cycle"). The .noise estimate at the code-8
        trip (``benches/block/comparator_noise.sp`` at 58 C) is 74 uV rms input-referred at tt,
        76 uV at slow, 74 uV at fast, an estimate. The whole-circuit estimate of the ``noise``
        bench (``make noise-estimate``, outside CI) is 370 uV rms at tt and 377 uV at slow on the
@@ -335,13 +344,17 @@ R9: rules of the changed start-up
    * - Severity
      - high
    * - Fix
-     - Built as in R1 and R3. The first version was reviewed on its own (below). The mends made
-       after that review (supply-good divider and filter, headroom term, presets, filter sources,
-       kick release, 8:64 pair) have not had a second review yet.
+     - Built as in R1 and R3. The first version was reviewed on its own ("Review of the changed
+       start-up and reference" below), and the mends made after it (supply-good divider and
+       filter, headroom term, presets, filter sources, kick release, 8:64 pair) had a review of
+       their own ("Review of the second circuit's changes").
    * - Test or run
      - Intended state at every point of every DC sweep (``supply``, ``trip``, ``core_trip``,
-       ``loop``). The supply steps after done and the row with en held low through a 10 ms ramp
-       are not built; both are listed in ``signoff/pending``.
+       ``loop``). In ``signoff/crossings.toml``: supply steps of 1.08 V to 1.32 V and back in
+       1 us after done with the clock stopped (rows ``supply_step_done`` and ``supply_step_flag``
+       at tt, slow and fast, ``supply_step_near_flag`` at tt with code 4), and en held low
+       through a 10 ms ramp and raised 1 ms later (rows ``en_low_ready_rises`` and
+       ``en_low_vref_at_ready`` at tt).
 
 R10: matching
 ~~~~~~~~~~~~~

@@ -129,7 +129,8 @@ done a comp-switched current lowers the falling threshold by about 1 mV.
 |---|---|
 | analog/ | one SPICE subcircuit a block: ota, reference, startup, ladder (written by sizing/ladder.py), tap_tree, core, comparator, trim_dac, interface, scitrip |
 | rtl/ | cal_engine.sv and its d_cosim wrapper |
-| benches/ | ngspice decks and the command benches' scripts (state.py holds the start-up-then-Newton machinery they share); benches/block/ holds block-level benches whose biases come from kit diodes fed by current sources; the comparator's dc and step benches start from a supply ramp and judge the trim and decision rows, and the tap tree, noise and offset decks judge no row |
+| flow/ | the engine's configuration and constraints for the kit's stock OpenROAD flow (slow and fast corners, 5% derate), run by the ``flow`` bench |
+| benches/ | ngspice decks and the command benches' scripts; benches/logic/ holds the engine's self-checking Verilator bench and its Icarus reset test, run by the ``logic`` bench (state.py holds the start-up-then-Newton machinery they share); benches/block/ holds block-level benches whose biases come from kit diodes fed by current sources; the comparator's dc and step benches start from a supply ramp and judge the trim and decision rows, and the tap tree, noise and offset decks judge no row |
 | sizing/ | gm/ID sweep deck and sizing scripts, the ladder generator |
 | signoff/ | scitrip.toml (the specification's rows and the project's own), crossings.toml (supply ramps, supply steps and operating points at the corners and crossings), core.toml (the drawn blocks of the core), the locked limits and the pending list; slow/ramps.toml holds the benches run by hand outside CI (`make slow-ramps`) |
 | tests/ | unit tests of the measurement and sizing code; tests/cases/ holds the project's own test inputs |
@@ -138,8 +139,9 @@ done a comp-switched current lowers the falling threshold by about 1 mV.
 
 ## Use
 
-The tools are those of the machine: ngspice 45 with OSDI, Verilator, Python 3 with NumPy, KLayout,
-Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which must be on the
+The tools are those of the machine: ngspice 45 with OSDI, Verilator, Icarus Verilog, Python 3 with
+NumPy, KLayout, Magic and Netgen, the stock OpenROAD flow under `$FLOW_HOME` with OpenROAD and Yosys,
+the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which must be on the
 PATH. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 everything that failed is on the pending list.
 
