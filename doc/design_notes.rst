@@ -703,6 +703,43 @@ Saturation margin at 110 C, third attempt
    the code-8 trip moved from 57.6 C to 71.4 C at tt because the outputs no longer saw their
    diodes' drain voltage. Not kept; the row stays listed with its three attempts.
 
+Blocks at the crossings
+   Each block's shortest bench was run once at the three crossings of ``signoff/crossings.toml``
+   that the detector's own configuration does not carry (ff, 110 C, 1.08 V, and tt with resistors
+   wcs against bipolars bcs and the reverse), with ``signoff sim`` on a copy of
+   ``signoff/scitrip.toml`` that had those corners and no rows (extracted core, the other blocks
+   schematic; slow and cold is the slow corner itself). The core's own rows run there in CI.
+
+   ===================  ==============================================  =================
+   bench                ff, 110 C, 1.08 V                               passives crossed
+   ===================  ==============================================  =================
+   comparator_dc        reach +12.38 / -12.43 mV, step 0.394 mV,         as at tt
+                        mid-code dnl -0.014 steps, idle 1.001 uA
+   comparator_step      decision 6.70 us                                 as at tt
+   trip                 stops in the handover (below)                    54.88 C and 61.88 C,
+                                                                         residual 0.254 mV and
+                                                                         0.098 mV, code 31
+   ===================  ==============================================  =================
+
+   The comparator's block benches bias it from kit diodes fed by current sources, so they do not
+   see the resistor and bipolar corners, which reach it through the core in the ``trip`` runs.
+   At ff, 110 C, 1.08 V the ``trip`` bench's handover, the dc step of done from vdd to 0 that
+   starts every sweep, found no Newton solution at its first point, which is the calibration's own
+   final state: KLU noted a singular matrix at Q2's collector (xref_c2) with 652 warnings of rppd
+   voltages beyond vmax, and the iterations ran out. A transient handover from the same state
+   (uic with the state as initial conditions and done ramped to 0 in 2 us), run by hand, stopped
+   with 'timestep too small' at node en 0.3 us after the ramp. The core alone sweeps there
+   (``core_trip8_crossed``, 56.46 C). Listed in ``signoff/pending`` (trip-fast-low).
+
+Q1 forward-biased during start-up
+   The plan allows the collector diodes to forward-bias Q1's and Q2's base-collector junctions by
+   up to 0.3 V in the settled loop, for headroom at 1.08 V. While the loop starts at slow, the
+   ``startup`` bench reads up to 0.41 V across Q1's junction (``q1_vbc_max_mv``, no mismatch,
+   ``signoff sim``), for about 0.3 us of each start, as the kick brings node A up ahead of pbp. At
+   the end of the same run the junction sits at 0.103 V. The excursion is a transient
+   saturation inside the kick and bounds nothing in the plan; the settled figure is what the plan
+   budgets.
+
 Layout
 ------
 
