@@ -11,9 +11,13 @@ xrefp vref calb inp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=
 * own bias branch
 * the only gate on pbp is xcopy, so comparator edges reach q1's collector through three mirrors.
 * the copy is a quarter unit with a unit's gate area, like the dac's flat copy, so their width errors cancel in the trim step
-xcopy nbias pbp vdd vdd sg13_lv_pmos w=2u l=32u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; quarter ptat unit, same load on pbp as one unit
+xcopy cascode pbp vdd vdd sg13_lv_pmos w=2u l=32u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; quarter ptat unit, same load on pbp as one unit
 xbiasn nbias nbias vss vss sg13_lv_nmos w=2u l=32u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 64 um2, strong inversion
-xbiasm pbc nbias vss vss sg13_lv_nmos w=2u l=32u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xbiasn, returns the whole copy
+xbiasm mirror nbias vss vss sg13_lv_nmos w=2u l=32u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xbiasn, returns the whole copy
+* stacked cascode, so xbiasm's drain sits at nbias. Uncascoded, with its drain at pbc, it returned
+* 9% more than the copy at tt (6% at slow, 11% at fast)
+xcascoden cascode cascode nbias vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; small, only its vgs match matters
+xcascodem pbc cascode mirror vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xcascoden
 * pbc diode, four small units in series at a quarter of a ptat unit.
 * not an eighth: the gate leakage of the tail and second-stage source was then a large share of the
 * diode's current, and x2's swing reached pbc through it, which stopped dc sweeps at the decision

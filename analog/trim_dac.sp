@@ -5,10 +5,15 @@
 * charge through the large split gates would otherwise kick the reference loop (a limit cycle near a trip).
 * the copy is a quarter unit with a unit's gate area, so pbf carries the same load as before; the
 * comparator's ptat copy has the same geometry, so its width error cancels in the trim step
-xcopy pcopy pbf vdd vdd sg13_lv_pmos w=2u l=32u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; quarter flat unit, the only gate the dac puts on pbf
+xcopy cascode pbf vdd vdd sg13_lv_pmos w=2u l=32u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; quarter flat unit, the only gate the dac puts on pbf
 xflatn pcopy pcopy vss vss sg13_lv_nmos w=2u l=32u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; long nmos diode, strong inversion for matching
-xflatm1 pflat pcopy flatm vss sg13_lv_nmos w=2u l=32u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; two in series return half the copy
+xflatm1 mirror pcopy flatm vss sg13_lv_nmos w=2u l=32u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; two in series return half the copy
 xflatm2 flatm pcopy vss vss sg13_lv_nmos w=2u l=32u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xflatm1
+* stacked cascode like the comparator's, so the mirror's drain sits at pcopy. Two in series carry
+* half the current at the diode's density
+xcascoden cascode cascode pcopy vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; same as the comparator's
+xcascodem1 pflat cascode cascodem vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xcascoden
+xcascodem2 cascodem cascode mirror vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xcascoden
 
 * pflat diode, eight small units in series at an eighth of a flat unit, so pflat sits where a unit diode would
 xflatp1 diode1 pflat vdd vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; small unit, w/l of a flat unit
@@ -39,6 +44,10 @@ xsplit2 branch2 pflat split split sg13_lv_pmos w=8u l=4u ng=4 ad=1.52p as=2.12p 
 xsplit3 branch3 pflat split split sg13_lv_pmos w=16u l=4u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u ; 8 unit fingers
 xsplit4 branch4 pflat split split sg13_lv_pmos w=32u l=4u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u ; 16 unit fingers
 xsplit5 branch5 pflat split split sg13_lv_pmos w=64u l=4u ng=32 ad=12.16p as=12.76p pd=76.16u ps=80.76u ; 32 unit fingers
+* one spare unit to ground takes 1/65 of the stack. With both bias mirrors cascoded the step sat
+* 0.4% under its limit at fast; the spare leaves it 1.5% above what the range needs at tt and 1.9%
+* under the limit at fast
+xspare vss pflat split split sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; one unit
 * xcentre feeds about one unit into o1p at all codes, which sets the step near 63/64 of what the
 * stack alone would give, moves every trip down by half a step and so centres the range on the
 * comparator's own offset (trips 0.1 mV to 0.2 mV high without it)

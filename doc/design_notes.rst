@@ -360,6 +360,77 @@ Whole circuit at slow with the quarter-unit comparator
    startup      seeds 1 and 2: 88.9 us and 91.7 us, one kick each    100 us
    ===========  ===================================================  ======
 
+Bias mirrors returned high
+   The 8 nA over the budget came from the NMOS mirrors that return each block's copy. xbiasm sat
+   with its drain at pbc (0.68 V at tt) and xbiasn at nbias (0.25 V), and in this kit a 2/32 um
+   NMOS in weak inversion still gains several percent of current over 0.4 V of drain. An
+   operating-point deck of the bias branches alone, on the block benches' stand-ins, put the pbc
+   diode's current at 1.091 times the copy's at tt, 1.056 at slow and 1.106 at fast. The DAC's
+   halving mirror, whose drain sits at pflat, returned 1.042, 1.014 and 1.073 times half the copy.
+
+   Each mirror now has a stacked cascode: a 2/8 um NMOS diode on top of the input diode, and a
+   2/8 um device on the output (two in series in the DAC, which carry half the current at the same
+   density). The output drain then sits at the input diode's voltage, and the same deck gives
+   1.000, 0.999 and 1.001 for the comparator and 0.988, 0.984 and 0.995 for the DAC. The copies'
+   drains move up to the cascode node (0.49 V at tt, 0.58 V at slow), which changes their current
+   by 0.1%.
+
+   The two errors had grown with supply and temperature, and their difference had held the step
+   nearly flat over the corners. Without them the tail fell by 8%, the DAC by 5%, and the step rose
+   to 0.395 mV at tt and 0.398 mV at fast. One spare 2/4 um finger from the split node to ground
+   now takes 1/65 of the stack. That is the plan's fixed DAC current scaled down with the tail, and
+   it leaves the step 1.5% above what the range needs at tt and 1.9% under its limit at fast.
+
+   ======  ==========  ==========  ========  =========  ========  =========  ========
+   corner  code 0      code 63     step      DNL 31-32  idle      comp high  decision
+   ======  ==========  ==========  ========  =========  ========  =========  ========
+   slow    +12.36 mV   -12.24 mV   0.390 mV  0.002      0.684 uA  0.641 uA   8.15 us
+   tt      +12.18 mV   -12.30 mV   0.389 mV  -0.002     0.741 uA  0.714 uA   8.74 us
+   fast    +12.29 mV   -12.43 mV   0.392 mV  -0.081     0.958 uA  0.939 uA   6.67 us
+   ======  ==========  ==========  ========  =========  ========  =========  ========
+
+   These are schematic runs of the block benches (``comparator_dc`` and ``comparator_step``). Idle
+   is both blocks with comp low, comp high the comparator alone. At tt with comp low the comparator
+   draws 0.535 uA and the DAC 0.206 uA, against 0.576 uA and 0.212 uA before. The plan's 0.78 uA
+   budgets that idle state only. The decision at tt is 0.34 us slower, with 8% less tail current.
+
+   The cascodes made plain Newton's stops inside comp's transition more frequent. At tt, code 0, the
+   region where a fine sweep's point stops grew to about 2.5 uV, with gaps, while a slow transient
+   ramp through the same trip shows no hysteresis (the crossings up and down agree within
+   0.02 uV). Of the fine steps that divide the 1.5 mV span, from 2 uV to 7.5 uV, only 3.125, 4.6875
+   and 6.25 uV passed there, so the fine sweeps now also try 3.125 uV and 6.25 uV. In the runs above
+   the fine sweep took six attempts at tt (code 0), five at slow (code 0) and five at fast
+   (code 31), where the previous comparator took one at tt and two at slow. Before the spare finger was added, the
+   start-up ramp at slow, code 31, stalled at comp's first edge ('timestep too small') with a 20 ns
+   step cap, where 10 ns and 40 ns got through, so a stalled start-up ramp is run again with those
+   caps.
+
+   The whole circuit with the cascoded comparator was run once a bench on the extracted core (the
+   comparator, trim DAC and interface as schematics), against the clean-clone CI run of bf353ef:
+
+   ==============================  =================================  ===========================
+   bench, corner                   cascoded comparator                CI run of bf353ef
+   ==============================  =================================  ===========================
+   trip, tt                        57.88 C, residual 0.132 mV         57.88 C, 0.132 mV
+   trip, slow                      59.78 C, residual 0.249 mV         59.78 C, 0.249 mV
+   trip, fast                      56.38 C, residual 0.168 mV         56.39 C, 0.156 mV
+   offset, slow, seeds 1 to 3      0.014, 0.207, 0.180 mV             0.005 to 0.470 mV (20 seeds)
+   offset, fast, seeds 1 to 3      0.038, 0.178, 0.329 mV             0.002 to 0.299 mV (20 seeds)
+   function, tt                    0 wrong flags                      0 wrong flags
+   power, tt                       7.009 uW                           7.066 uW
+   core_trip8_crossed, fast_low    56.46 C                            56.46 C
+   ==============================  =================================  ===========================
+
+   Every trip took code 31. The offset seeds settled on codes 31, 36 and 39 at slow and 31, 36 and
+   37 at fast. The kit draws each device's mismatch with agauss in netlist order, so the cascodes,
+   which come before the input pair, shift every later draw, and the codes do not compare seed by
+   seed with the previous comparator's (23 to 42 at slow). Three seeds do not measure the offset's
+   sigma.
+   The pair, loads and DAC fingers are unchanged, and the cascodes move only the mirrors' ratios,
+   which set the step. No run stalled or stopped. Power, function and the fast offset runs note gmin
+   stepping at their unpowered first point, and so does the previous comparator in the same decks
+   (power at tt, offset at fast with seeds 1 and 2, run again for this comparison).
+
 Tap tree
 --------
 

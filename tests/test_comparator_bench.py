@@ -146,3 +146,24 @@ def test_slower_decision_in_both_orders():
         bench.slower(0.0, 7.9)
     with pytest.raises(BenchError):
         bench.slower(6.6, float("nan"))
+
+
+STALL_LOG = [
+    'doAnalyses: TRAN:  Timestep too small; time = 5.85508e-06, timestep = 2.5e-20: trouble with node "pbp"',
+    "tran simulation(s) aborted",
+    "Error: incomplete or empty netlist",
+]
+
+
+def test_timestep_stall_is_a_stall():
+    assert bench.stalled(STALL_LOG)
+
+
+@pytest.mark.parametrize("lines", [
+    [],
+    STALL_LOG[1:],
+    STALL_LOG + ["Warning: vsel0: has no value, DC 0 assumed"],
+    ["Error: unknown subckt: xdac"],
+])
+def test_other_faults_are_not_a_stall(lines):
+    assert not bench.stalled(lines)

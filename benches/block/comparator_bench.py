@@ -26,8 +26,15 @@ FINE_BELOW_V = 1e-3
 FINE_SPAN_V = 1.5e-3
 # plain newton stops inside comp's transition with steps of 1 uV and less (at ss, 0 C, code 0 it
 # cannot pass a region about 1 uV wide), and steps of 2.5 uV and more land past it; a sweep
-# stopped there is run again with the next step, and so is a coarse one
-FINE_STEPS_V = (2.5e-6, 3e-6, 3.75e-6, 5e-6, 6e-6)
+# stopped there is run again with the next step, and so is a coarse one. With cascoded bias mirrors
+# the region at tt, code 0 grew to about 2.5 uV, with gaps, and of the steps that divide the span
+# from 2 uV to 7.5 uV only 3.125, 4.6875 and 6.25 uV got past it
+FINE_STEPS_V = (2.5e-6, 3e-6, 3.75e-6, 5e-6, 6e-6, 3.125e-6, 6.25e-6)
+# the start-up ramp at ss, 0 C, code 31 stalled at comp's first edge ('timestep too small') under a
+# 20 ns step cap with the cascoded bias mirrors and no spare dac finger, where 10 ns and 40 ns got
+# through; a stalled ramp is run again with the next cap
+STARTUP_CAPS_S = (20e-9, 10e-9, 40e-9)
+STALL_LINES = ("tran simulation(s) aborted", "error: incomplete or empty netlist")
 # supply currents with comp low: the comparator's copy, diode and tail are 1.5 ptat units, the
 # dac's copy, diode and stack 0.54 of a flat unit (a quarter, an eighth and 8/6 of an eighth).
 # The ptat stand-in carries one unit and the flat one two
@@ -70,15 +77,32 @@ def state_name(code, done):
     return f"state_{code}_{done}.ic"
 
 
+def stalled(lines):
+    """True when every fault line of a log is a transient stopped by 'timestep too small'."""
+    lowered = [line.lower() for line in lines]
+    return any("timestep too small" in line for line in lowered) and all(
+        "timestep too small" in line or line in STALL_LINES for line in lowered)
+
+
 def start(env, code, done=0):
     """The start-up ramp at a trim code and done, with the tap below every trip.
 
     Every later deck at that code and done starts from the state it writes."""
-    name = f"startup_{code}_{done}"
-    text = deck(env.header, env.netlist, env.root / BLOCK / "comparator_startup.inc", env.root,
-                parameters(env, code, TAP_START_V, done), f"comparator start-up at code {code}")
-    simulate(env.folder, name, text, newton_only=False)
-    (env.folder / STATE_FILE).replace(env.folder / state_name(code, done))
+    for attempt, cap in enumerate(STARTUP_CAPS_S):
+        name = f"startup_{code}_{done}" + (f"_{attempt}" if attempt else "")
+        text = deck(env.header, env.netlist, env.root / BLOCK / "comparator_startup.inc", env.root,
+                    parameters(env, code, TAP_START_V, done, step_cap=cap), f"comparator start-up at code {code}")
+        (env.folder / STATE_FILE).unlink(missing_ok=True)
+        try:
+            simulate(env.folder, name, text, newton_only=False)
+        except BenchError as error:
+            if not stalled(faults((env.folder / f"{name}.log").read_text(), newton_only=False)):
+                raise
+            print(f"note: {error}; run again with the next step cap", file=sys.stderr)
+            continue
+        (env.folder / STATE_FILE).replace(env.folder / state_name(code, done))
+        return
+    raise BenchError(f"the start-up ramp at code {code} stalled with every step cap")
 
 
 def started(env, code, done):

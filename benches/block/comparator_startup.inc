@@ -13,7 +13,7 @@ set num_threads=1
 * 1 tohm at every node, because at the unpowered first point the nodes inside off stacks have no other pivot
 option method=gear reltol=1e-4 itl4=500 rshunt=1e12
 save v(comp) v(o1p) v(o1m) v(vdd)
-tran 0.1u 100u 0 20n uic
+tran 0.1u 100u 0 $&step_cap uic
 let last = length(time) - 1
 let startup_comp_v = v(comp)[last]
 echo "startup_comp_v = $&startup_comp_v"
