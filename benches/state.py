@@ -46,6 +46,8 @@ STOP_LINES = (
 # only runs out of iterations; with the stop it is the same stop
 SINGULAR_AT_STOP = "warning: singular matrix:"
 SWEEP_FILE = "sweep.txt"
+NPN_CELL = "npn13g2"
+DONE_SWEEP, STOPPED_SWEEP, NOTED_SWEEP = "done", "stopped", "noted"
 # a point where plain newton stops can sit on a fold of the solution, and whether a step lands past
 # it depends on where the grid falls: on the extracted core at tt, 0.05 and 0.01 stopped at the
 # trip where 0.1 and 0.02 got through
@@ -53,8 +55,8 @@ RETRY_STEPS = (0.05, 0.01, 0.1, 0.02)
 FINE_BEFORE = 0.5
 
 
-def nodesets(text):
-    """The .ic lines written by ngspice's wrnodev, as .nodeset lines."""
+def nodesets(text, keyword=".nodeset"):
+    """The .ic lines written by ngspice's wrnodev, as .nodeset lines (or as keyword lines)."""
     lines = []
     for number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
@@ -70,17 +72,17 @@ def nodesets(text):
             raise BenchError(f"state file line {number} has no number: {line!r}") from None
         if not math.isfinite(volts):
             raise BenchError(f"state file line {number} is not finite: {line!r}")
-        lines.append(f".nodeset v({node})={value}")
+        lines.append(f"{keyword} v({node})={value}")
     if not lines:
         raise BenchError("the state file holds no node voltage")
     return "\n".join(lines)
 
 
-def read_state(folder, name=STATE_FILE):
+def read_state(folder, name=STATE_FILE, keyword=".nodeset"):
     path = pathlib.Path(folder) / name
     if not path.is_file():
         raise BenchError(f"the run before wrote no {name}")
-    return nodesets(path.read_text())
+    return nodesets(path.read_text(), keyword)
 
 
 def expand(path, root):
@@ -104,6 +106,78 @@ def deck(header, netlist, body, root, params="", title="scitrip"):
         ".end",
         "",
     ])
+
+
+def logical_lines(text):
+    """Netlist lines with their + continuations joined, comments dropped, in lower case."""
+    lines = []
+    for line in text.lower().splitlines():
+        line = line.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def instance_cell(fields):
+    """The subcircuit that an x line instantiates: its last word that is not a parameter."""
+    words = [word for word in fields[1:] if "=" not in word]
+    if len(words) < 2:
+        raise BenchError(f"instance {fields[0]} names no subcircuit")
+    return words[-1]
+
+
+def npn_paths(netlist, body, cell=NPN_CELL):
+    """ngspice's names of the kit's npn devices, below the x lines of body that use netlist's subcircuits."""
+    cells = {}
+    current = None
+    for line in logical_lines(netlist):
+        fields = line.split()
+        if fields[0] == ".subckt":
+            current = cells.setdefault(fields[1], [])
+        elif fields[0] == ".ends":
+            current = None
+        elif current is not None and fields[0].startswith("x"):
+            current.append((fields[0], instance_cell(fields)))
+    paths = []
+
+    def walk(prefix, name, depth=0):
+        if depth > 20:
+            raise BenchError(f"subcircuit {name} nests too deep")
+        for instance, child in cells[name]:
+            if child == cell:
+                paths.append(f"q.{prefix}{instance}.q{cell}")
+            elif child in cells:
+                walk(f"{prefix}{instance}.", child, depth + 1)
+
+    for line in logical_lines(body):
+        fields = line.split()
+        if fields[0].startswith("x"):
+            child = instance_cell(fields)
+            if child == cell:
+                paths.append(f"q.{fields[0]}.q{cell}")
+            elif child in cells:
+                walk(f"{fields[0]}.", child)
+    if not paths:
+        raise BenchError(f"the netlist holds no {cell}")
+    return paths
+
+
+def initially_off(paths):
+    """alter lines that start each named bipolar off, which changes Newton's first guess only."""
+    return "\n".join(f"alter @{path}[off] = 1" for path in paths)
+
+
+def before_analysis(text, lines, analysis="dc "):
+    """text with lines put into its control section just before its one analysis line."""
+    found = [index for index, line in enumerate(text.splitlines()) if line.lower().startswith(analysis)]
+    if len(found) != 1:
+        raise BenchError(f"the deck has {len(found)} lines starting with {analysis.strip()!r}, one expected")
+    rows = text.splitlines()
+    return "\n".join(rows[:found[0]] + lines.splitlines() + rows[found[0]:]) + ("\n" if text.endswith("\n") else "")
 
 
 def faults(log, newton_only=True):
@@ -195,8 +269,18 @@ def partial_table(path, columns, start, step):
     return table
 
 
-def run_sweep(folder, name, text, columns, start, stop, step):
-    """One dc sweep deck that writes sweep.txt: its table, and whether the solver stopped it."""
+def noted_only(lines):
+    """True when every fault line of a log is a singular-matrix note and the solver did not stop."""
+    lowered = [line.lower() for line in lines]
+    return bool(lowered) and all(line.startswith(SINGULAR_AT_STOP) for line in lowered)
+
+
+def sweep_outcome(folder, name, text, columns, start, stop, step):
+    """One dc sweep deck that writes sweep.txt: its table and DONE, STOPPED or NOTED.
+
+    NOTED is a sweep that solved every point while the log notes a singular matrix on the way;
+    its table is whole but not to be used.
+    """
     folder = pathlib.Path(folder)
     (folder / SWEEP_FILE).unlink(missing_ok=True)
     written = folder / f"{name}.txt"
@@ -204,16 +288,31 @@ def run_sweep(folder, name, text, columns, start, stop, step):
         simulate(folder, name, text)
     except BenchError:
         log = (folder / f"{name}.log").read_text()
-        if not any(stop in log.lower() for stop in STOPPED) or not stopped_only(faults(log)):
+        found = faults(log)
+        stopped = any(stop in log.lower() for stop in STOPPED) and stopped_only(found)
+        if not stopped and not noted_only(found):
             raise
         if not (folder / SWEEP_FILE).is_file():
-            raise BenchError(f"{name}: the stopped sweep wrote no points") from None
+            raise BenchError(f"{name}: the {'stopped' if stopped else 'noted'} sweep wrote no points") from None
         (folder / SWEEP_FILE).replace(written)
-        return partial_table(written, columns, start, step), True
+        if stopped:
+            return partial_table(written, columns, start, step), STOPPED_SWEEP
+        return read_table(written, columns, points(start, stop, abs(step))), NOTED_SWEEP
     if not (folder / SWEEP_FILE).is_file():
         raise BenchError(f"{name}: the sweep wrote no {SWEEP_FILE}")
     (folder / SWEEP_FILE).replace(written)
-    return read_table(written, columns, points(start, stop, abs(step))), False
+    return read_table(written, columns, points(start, stop, abs(step))), DONE_SWEEP
+
+
+def run_sweep(folder, name, text, columns, start, stop, step):
+    """One dc sweep deck that writes sweep.txt: its table, and whether the solver stopped it.
+
+    A sweep whose log notes a singular matrix without a stop fails here.
+    """
+    table, outcome = sweep_outcome(folder, name, text, columns, start, stop, step)
+    if outcome == NOTED_SWEEP:
+        raise BenchError(f"{name}: a singular matrix is noted in a sweep that did not stop")
+    return table, outcome == STOPPED_SWEEP
 
 
 def joined(first, second, after):
@@ -229,9 +328,10 @@ def covered_sweep(folder, name, write, columns, start, stop, step, check, retry_
 
     write(start, stop, step) gives the deck, check(table) refuses a table whose state is wrong. Where
     a sweep stops, the next one starts fine_before before the stop, from the same starting state, with
-    the next of retry_steps, and runs to the end. The defaults are for temperature sweeps in C.
-    ngspice's dc sweep can drop its last point to rounding (54 C to 56 C in 0.05 C steps gives 40
-    points), so each deck is given a stop half a step further on.
+    the next of retry_steps, and runs to the end. A sweep that solves every point but notes a singular
+    matrix on the way is not used, and the next step is tried from where that sweep began. The
+    defaults are for temperature sweeps in C. ngspice's dc sweep can drop its last point to rounding
+    (54 C to 56 C in 0.05 C steps gives 40 points), so each deck is given a stop half a step further on.
     """
     direction = 1 if step > 0 else -1
     table = None
@@ -239,17 +339,35 @@ def covered_sweep(folder, name, write, columns, start, stop, step, check, retry_
     for attempt, pitch in enumerate((abs(step), *retry_steps)):
         pitch *= direction
         label = name if attempt == 0 else f"{name}_retry{attempt}"
-        part, stopped = run_sweep(folder, label, write(first, stop + pitch / 2, pitch), columns, first, stop, pitch)
-        check(part)
-        table = part if table is None else joined(table, part, first)
-        if not stopped:
-            return table
-        first = part["sweep"][-1] - direction * fine_before
+        part, outcome = sweep_outcome(folder, label, write(first, stop + pitch / 2, pitch), columns, first, stop,
+                                      pitch)
+        if outcome != NOTED_SWEEP:
+            check(part)
+            table = part if table is None else joined(table, part, first)
+            if outcome == DONE_SWEEP:
+                return table
+            first = part["sweep"][-1] - direction * fine_before
         if attempt < len(retry_steps):
             # the next retry's steps must tile the rest of the sweep
             following = retry_steps[attempt]
             first = stop - direction * math.ceil(direction * (stop - first) / following - 1e-9) * following
+    if table is None:
+        raise BenchError(f"{name}: every sweep noted a singular matrix")
     raise BenchError(f"{name}: every retry stopped, the last at {table['sweep'][-1]:g}")
+
+
+def closed(table, fill, column, tolerance):
+    """table, then the points of fill, a sweep back from the far end, in table's direction.
+
+    fill must end on table's last point and agree with it there in column within tolerance, so that
+    both lie on one branch of the solution.
+    """
+    if abs(fill["sweep"][-1] - table["sweep"][-1]) > 1e-9:
+        raise BenchError(f"the fill ends at {fill['sweep'][-1]:g}, not at the sweep's last point {table['sweep'][-1]:g}")
+    gap = fill[column][-1] - table[column][-1]
+    if abs(gap) > tolerance:
+        raise BenchError(f"the fill and the sweep differ by {gap:.3g} in {column} at {table['sweep'][-1]:g}")
+    return {key: table[key] + fill[key][-2::-1] for key in table}
 
 
 def signoff_env(corner=False):

@@ -185,9 +185,9 @@ def test_covered_sweep_goes_on_past_a_stop_with_finer_steps(monkeypatch):
         values = grid(start, stop, step)
         if name == "up":
             values = grid(50.0, 52.5, 0.25)
-        return {"sweep": values, "v": values}, name == "up"
+        return {"sweep": values, "v": values}, state.STOPPED_SWEEP if name == "up" else state.DONE_SWEEP
 
-    monkeypatch.setattr(state, "run_sweep", fake)
+    monkeypatch.setattr(state, "sweep_outcome", fake)
     table = state.covered_sweep("run", "up", lambda *sweep: "", ("v",), 50.0, 60.0, 0.25, lambda part: None)
     assert calls[1] == ("up_retry1", 52.0, 60.0, 0.05)
     assert len(calls) == 2
@@ -200,9 +200,9 @@ def test_covered_sweep_retries_downwards_and_fails_when_every_retry_stops(monkey
     def fake(folder, name, text, columns, start, stop, step):
         calls.append((name, start, step))
         values = grid(start, stop, step)[:20]
-        return {"sweep": values, "v": values}, True
+        return {"sweep": values, "v": values}, state.STOPPED_SWEEP
 
-    monkeypatch.setattr(state, "run_sweep", fake)
+    monkeypatch.setattr(state, "sweep_outcome", fake)
     with pytest.raises(BenchError):
         state.covered_sweep("run", "down", lambda *sweep: "", ("v",), 110.0, 30.0, -0.25, lambda part: None)
     assert [name for name, start, step in calls] == ["down", "down_retry1", "down_retry2", "down_retry3", "down_retry4"]
@@ -222,9 +222,9 @@ def test_covered_sweep_takes_its_own_retry_steps_in_volts(monkeypatch):
         values = grid(start, stop, step)
         if name == "down":
             values = grid(1.32, 1.04, -0.01)
-        return {"sweep": values, "v": values}, name == "down"
+        return {"sweep": values, "v": values}, state.STOPPED_SWEEP if name == "down" else state.DONE_SWEEP
 
-    monkeypatch.setattr(state, "run_sweep", fake)
+    monkeypatch.setattr(state, "sweep_outcome", fake)
     table = state.covered_sweep("run", "down", lambda *sweep: "", ("v",), 1.32, 1.0, -0.01, lambda part: None,
                                 retry_steps=(0.005, 0.002), fine_before=0.02)
     assert calls[1][0] == "down_retry1"
@@ -235,8 +235,8 @@ def test_covered_sweep_takes_its_own_retry_steps_in_volts(monkeypatch):
 
 def test_covered_sweep_pads_each_deck_by_half_a_step(monkeypatch):
     written = []
-    monkeypatch.setattr(state, "run_sweep", lambda folder, name, text, columns, start, stop, step: (
-        {"sweep": grid(start, stop, step), "v": grid(start, stop, step)}, False))
+    monkeypatch.setattr(state, "sweep_outcome", lambda folder, name, text, columns, start, stop, step: (
+        {"sweep": grid(start, stop, step), "v": grid(start, stop, step)}, state.DONE_SWEEP))
     state.covered_sweep("run", "up", lambda *sweep: written.append(sweep) or "", ("v",), 54.0, 56.0, 0.05,
                         lambda part: None)
     assert written == [(54.0, pytest.approx(56.025), 0.05)]
@@ -295,3 +295,118 @@ def test_run_sweep_keeps_the_points_before_a_singular_abort(tmp_path, monkeypatc
     log = log.replace("dc simulation(s) aborted", "Error: nokit.lib not found")
     with pytest.raises(BenchError):
         state.run_sweep(tmp_path, "sweep", "", COLUMNS, 27.0, 90.0, 0.5)
+
+
+def test_state_as_initial_conditions():
+    text = state.nodesets((CASES / "state_tiny.ic").read_text(), ".ic")
+    assert text.splitlines()[:2] == [".ic v(vdd)=1.2", ".ic v(xdut.na)=0.618206"]
+
+
+def test_npn_paths_follow_the_hierarchy_from_the_deck():
+    body = "vdd vdd 0 1.2\nxdut a b 0 core\nxcmp a b comparator ; no npn\n"
+    paths = state.npn_paths((CASES / "npn_tiny.spice").read_text(), body)
+    assert paths == ["q.xdut.x674.qnpn13g2", "q.xdut.xpair.xq1.qnpn13g2", "q.xdut.xpair.xq2.qnpn13g2"]
+    assert state.initially_off(paths[:2]).splitlines() == [
+        "alter @q.xdut.x674.qnpn13g2[off] = 1", "alter @q.xdut.xpair.xq1.qnpn13g2[off] = 1"]
+
+
+def test_npn_paths_refuse_a_deck_without_one():
+    with pytest.raises(BenchError):
+        state.npn_paths((CASES / "npn_tiny.spice").read_text(), "xcmp a b comparator\n")
+    with pytest.raises(BenchError):
+        state.npn_paths(".subckt core a\nxbroken\n.ends\n", "xdut a core\n")
+
+
+def test_before_analysis_puts_lines_ahead_of_the_sweep():
+    text = ".control\noption gminsteps=0\ndc vdd 1.0 1.045 0.01\nwrdata sweep.txt v(vref)\n.endc\n"
+    placed = state.before_analysis(text, "alter @q.x1.qnpn13g2[off] = 1")
+    assert placed.splitlines()[2:4] == ["alter @q.x1.qnpn13g2[off] = 1", "dc vdd 1.0 1.045 0.01"]
+    with pytest.raises(BenchError):
+        state.before_analysis(".control\n.endc\n", "alter x")
+    with pytest.raises(BenchError):
+        state.before_analysis("dc vdd 1 2 0.1\ndc vdd 2 1 -0.1\n", "alter x")
+
+
+def test_closed_appends_the_fill_in_the_sweeps_direction():
+    down = {"sweep": [1.32, 1.31, 1.30], "v(vref)": [0.4718, 0.4717, 0.4716]}
+    fill = {"sweep": [1.27, 1.28, 1.29, 1.30], "v(vref)": [0.4713, 0.4714, 0.4715, 0.471601]}
+    table = state.closed(down, fill, "v(vref)", 1e-5)
+    assert table["sweep"] == [1.32, 1.31, 1.30, 1.29, 1.28, 1.27]
+    assert table["v(vref)"] == [0.4718, 0.4717, 0.4716, 0.4715, 0.4714, 0.4713]
+
+
+@pytest.mark.parametrize("fill", [
+    {"sweep": [1.28, 1.29, 1.30], "v(vref)": [0.4714, 0.4715, 0.4736]},
+    {"sweep": [1.28, 1.29], "v(vref)": [0.4714, 0.4715]},
+])
+def test_closed_refuses_another_branch_or_a_gap(fill):
+    down = {"sweep": [1.32, 1.31, 1.30], "v(vref)": [0.4718, 0.4717, 0.4716]}
+    with pytest.raises(BenchError):
+        state.closed(down, fill, "v(vref)", 1e-5)
+
+
+def test_noted_only_needs_singular_notes_and_nothing_else():
+    singular = "Warning: singular matrix:  check node xdut.t4"
+    assert state.noted_only([singular, singular])
+    assert not state.noted_only([])
+    assert not state.noted_only([singular, "doAnalyses: Too many iterations without convergence"])
+    assert not state.noted_only([singular, "Note: Starting dynamic gmin stepping"])
+
+
+def fake_simulate(tmp_path, log, rows):
+    def fake(folder, name, text, newton_only=True):
+        (tmp_path / f"{name}.log").write_text(log)
+        (tmp_path / state.SWEEP_FILE).write_text(rows)
+        if state.faults(log):
+            raise BenchError(f"{name}: failed")
+        return log
+    return fake
+
+
+def test_sweep_outcome_tells_a_noted_sweep_from_a_stop(tmp_path, monkeypatch):
+    rows = " temp-sweep " + " ".join(COLUMNS) + "\n 27 1 2 3 4 5\n 27.5 1 2 3 4 5\n 28 1 2 3 4 5\n"
+    noted = "No. of Data Rows : 3\nWarning: singular matrix:  check node xdut.t4\n"
+    monkeypatch.setattr(state, "simulate", fake_simulate(tmp_path, noted, rows))
+    table, outcome = state.sweep_outcome(tmp_path, "sweep", "", COLUMNS, 27.0, 28.0, 0.5)
+    assert outcome == state.NOTED_SWEEP
+    assert table["sweep"] == [27.0, 27.5, 28.0]
+    with pytest.raises(BenchError):
+        state.run_sweep(tmp_path, "sweep", "", COLUMNS, 27.0, 28.0, 0.5)
+
+    monkeypatch.setattr(state, "simulate", fake_simulate(tmp_path, "No. of Data Rows : 3\n", rows))
+    assert state.sweep_outcome(tmp_path, "sweep", "", COLUMNS, 27.0, 28.0, 0.5)[1] == state.DONE_SWEEP
+
+    # a noted sweep that lost points is no table
+    monkeypatch.setattr(state, "simulate", fake_simulate(tmp_path, noted, rows))
+    with pytest.raises(BenchError):
+        state.sweep_outcome(tmp_path, "sweep", "", COLUMNS, 27.0, 29.0, 0.5)
+
+
+def test_covered_sweep_tries_the_next_step_from_the_start_of_a_noted_sweep(monkeypatch):
+    calls = []
+
+    def fake(folder, name, text, columns, start, stop, step):
+        calls.append((name, start, step))
+        values = grid(start, stop, step)
+        if name == "up":
+            return {"sweep": grid(27.0, 61.0, 0.5), "v": grid(27.0, 61.0, 0.5)}, state.STOPPED_SWEEP
+        if name == "up_retry1":
+            return {"sweep": values, "v": values}, state.NOTED_SWEEP
+        return {"sweep": values, "v": values}, state.DONE_SWEEP
+
+    monkeypatch.setattr(state, "sweep_outcome", fake)
+    table = state.covered_sweep("run", "up", lambda *sweep: "", ("v",), 27.0, 90.0, 0.5, lambda part: None)
+    assert [name for name, start, step in calls] == ["up", "up_retry1", "up_retry2"]
+    assert calls[1][1:] == (pytest.approx(60.5), pytest.approx(0.05))
+    assert calls[2][1:] == (pytest.approx(60.5), pytest.approx(0.01))
+    assert table["sweep"] == grid(27.0, 60.0, 0.5) + grid(60.5, 90.0, 0.01)
+
+
+def test_covered_sweep_fails_when_every_sweep_is_noted(monkeypatch):
+    def fake(folder, name, text, columns, start, stop, step):
+        values = grid(start, stop, step)
+        return {"sweep": values, "v": values}, state.NOTED_SWEEP
+
+    monkeypatch.setattr(state, "sweep_outcome", fake)
+    with pytest.raises(BenchError):
+        state.covered_sweep("run", "up", lambda *sweep: "", ("v",), 27.0, 90.0, 0.5, lambda part: None)
