@@ -68,3 +68,57 @@ def test_sweep_params_carry_the_temperature_sweep():
     lines = trip.sweep_params(7, start_c=110.0, stop_c=30.0, step_c=-0.25).splitlines()
     assert ".csparam handover=0" in lines
     assert lines[-3:] == [".csparam sweep_start=110", ".csparam sweep_stop=30", ".csparam sweep_step=-0.25"]
+
+
+def supply_env(tmp_path):
+    import types
+    return types.SimpleNamespace(root=ROOT, folder=tmp_path, header="header.spice",
+                                 netlist=str(ROOT / "tests" / "cases" / "npn_tiny.spice"))
+
+
+def supply_points(values, vrefs):
+    return {"sweep": values, "v(vref)": vrefs, "ptat_ua": [0.49] * len(values), "ab_mv": [0.6] * len(values),
+            "v(vdd)": values}
+
+
+def test_supply_sweep_that_stops_is_filled_back_from_its_far_end(tmp_path, monkeypatch):
+    decks, sweeps = {}, []
+
+    def fake_simulate(folder, name, text, newton_only=True):
+        decks[name] = text
+        (folder / "state.ic").write_text(".ic v(vref) = 0.4715\n")
+
+    def fake_sweep(folder, name, text, columns, start, stop, step):
+        decks[name] = text
+        sweeps.append((name, start, stop, step))
+        if name == "sweep_down":
+            return supply_points([1.32, 1.31, 1.30], [0.4718, 0.4717, 0.4716]), True
+        return supply_points([1.27, 1.28, 1.29, 1.30], [0.4713, 0.4714, 0.4715, 0.4716]), False
+
+    monkeypatch.setattr(supply, "simulate", fake_simulate)
+    monkeypatch.setattr(supply, "run_sweep", fake_sweep)
+    table = supply.run(supply_env(tmp_path), "down", 1.32, 1.27)
+    assert table["sweep"] == [1.32, 1.31, 1.30, 1.29, 1.28, 1.27]
+    assert sweeps[1][0] == "fill_down"
+    assert sweeps[1][1:3] == (1.27, 1.30)
+    assert sweeps[1][3] == pytest.approx(0.01)
+    assert ".param supply_end=1.27" in decks["ramp_down"]
+    assert ".ic v(vref)=0.4715" in decks["ramp_down"]
+    lines = decks["fill_down"].splitlines()
+    dc = next(index for index, line in enumerate(lines) if line.startswith("dc vdd"))
+    assert lines[dc - 1] == "alter @q.xdut.xpair.xq2.qnpn13g2[off] = 1"
+    assert "alter" not in decks["sweep_down"]
+
+
+def test_supply_fill_on_another_branch_or_stopped_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(supply, "simulate", lambda folder, name, text, newton_only=True: (
+        folder / "state.ic").write_text(".ic v(vref) = 0.4715\n"))
+    for fill, stopped in (([0.4713, 0.4714, 0.4715, 0.4736], False), ([0.4713, 0.4714, 0.4715, 0.4716], True)):
+        def fake_sweep(folder, name, text, columns, start, stop, step, fill=fill, stopped=stopped):
+            if name == "sweep_down":
+                return supply_points([1.32, 1.31, 1.30], [0.4718, 0.4717, 0.4716]), True
+            return supply_points([1.27, 1.28, 1.29, 1.30], fill), stopped
+
+        monkeypatch.setattr(supply, "run_sweep", fake_sweep)
+        with pytest.raises(BenchError):
+            supply.run(supply_env(tmp_path), "down", 1.32, 1.27)
