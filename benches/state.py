@@ -363,10 +363,12 @@ def closed(table, fill, column, tolerance):
     both lie on one branch of the solution.
     """
     if abs(fill["sweep"][-1] - table["sweep"][-1]) > 1e-9:
-        raise BenchError(f"the fill ends at {fill['sweep'][-1]:g}, not at the sweep's last point {table['sweep'][-1]:g}")
+        raise BenchError(f"the fill ends at {fill['sweep'][-1]:g}, not at the sweep's last point "
+                         f"{table['sweep'][-1]:g}")
     gap = fill[column][-1] - table[column][-1]
     if abs(gap) > tolerance:
-        raise BenchError(f"the fill and the sweep differ by {gap:.3g} in {column} at {table['sweep'][-1]:g}")
+        raise BenchError(f"the fill and the sweep differ by {gap:.3g} in {column} at "
+                         f"{table['sweep'][-1]:g}")
     return {key: table[key] + fill[key][-2::-1] for key in table}
 
 

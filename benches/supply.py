@@ -27,7 +27,7 @@ def check_sweep(table):
     check_states(table, "v(vref)", ptat="ptat_ua", unit="V")
 
 
-def sweep_deck(env, started, state, first_v, last_v, step, initial=""):
+def sweep_deck(env, name, started, state, first_v, last_v, step, initial=""):
     params = "\n".join([
         started,
         f".csparam sweep_start={first_v:g}",
@@ -36,15 +36,15 @@ def sweep_deck(env, started, state, first_v, last_v, step, initial=""):
         state,
     ])
     text = deck(env.header, env.netlist, env.root / "benches/supply_sweep.inc", env.root, params,
-                "scitrip core supply sweep")
+                f"scitrip core supply sweep {name}")
     return before_analysis(text, initial) if initial else text
 
 
-def fill(env, name, started, start_v, stop_v, step_v, table):
+def fill(env, name, started, stop_v, step_v, table):
     """The points past a stop, swept back from the far end towards it.
 
     At fast the sweep down stops where the supply-good detector pulls ready low near 1.03 V, a step
-    that plain Newton takes upwards but not downwards. The supply is ramped from the start-up state to
+    that plain Newton takes upwards and mostly misses downwards. The supply is ramped from the start-up state to
     the far end in a transient, and a Newton-only sweep runs back from that state to the last point
     solved. Its first point starts every bipolar off, because the kit's npn13G2 does not converge from
     ngspice's usual first guess at 110 C for some collector voltages.
@@ -61,8 +61,8 @@ def fill(env, name, started, start_v, stop_v, step_v, table):
     initial = initially_off(npn_paths(pathlib.Path(env.netlist).read_text(), body))
     last_v = table["sweep"][-1]
     back = -step_v
-    part, stopped = run_sweep(folder, f"fill_{name}", sweep_deck(env, started, ramped, stop_v, last_v + back / 2, back,
-                                                                 initial), COLUMNS, stop_v, last_v, back)
+    text = sweep_deck(env, name, started, ramped, stop_v, last_v + back / 2, back, initial)
+    part, stopped = run_sweep(folder, f"fill_{name}", text, COLUMNS, stop_v, last_v, back)
     if stopped:
         raise BenchError(f"fill_{name}: plain Newton stopped at {part['sweep'][-1]:.3f} V as well")
     check_sweep(part)
@@ -72,19 +72,19 @@ def fill(env, name, started, start_v, stop_v, step_v, table):
 def run(env, name, start_v, stop_v):
     step_v = STEP_V if stop_v > start_v else -STEP_V
     started = f".param supply={start_v:g}"
-    simulate(env.folder, f"startup_{name}", deck(env.header, env.netlist, env.root / "benches/loop_startup.inc", env.root,
-                                                 started, f"scitrip core start-up at {start_v:g} V"), newton_only=False)
+    text = deck(env.header, env.netlist, env.root / "benches/loop_startup.inc", env.root, started,
+                f"scitrip core start-up at {start_v:g} V")
+    simulate(env.folder, f"startup_{name}", text, newton_only=False)
     state = read_state(env.folder)
     shutil.copy(env.folder / "state.ic", env.folder / f"state_{name}.ic")
 
-    table, stopped = run_sweep(env.folder, f"sweep_{name}", sweep_deck(env, started, state, start_v,
-                                                                      stop_v + step_v / 2, step_v),
-                               COLUMNS, start_v, stop_v, step_v)
+    text = sweep_deck(env, name, started, state, start_v, stop_v + step_v / 2, step_v)
+    table, stopped = run_sweep(env.folder, f"sweep_{name}", text, COLUMNS, start_v, stop_v, step_v)
     check_sweep(table)
     if not stopped:
         return table
     print(f"note: sweep_{name} stopped after {table['sweep'][-1]:.3f} V, filled from {stop_v:g} V", file=sys.stderr)
-    return fill(env, name, started, start_v, stop_v, step_v, table)
+    return fill(env, name, started, stop_v, step_v, table)
 
 
 def measure():

@@ -572,13 +572,33 @@ Transient op in place of an operating point
 
 Supply sweep stopped at fast
    In the clean-clone CI runs of 78ff286 and bf353ef the supply bench's sweep down at fast stopped
-   at 1.03 V with a singular matrix at the ladder's PTAT copy on the extracted core; tt and slow
-   swept to 1.0 V, and the run of bf6779a, before the core's leakage changes and the thick-oxide
-   tap tree, swept to 1.0 V at fast too. At 1.04 V, the last point solved, pbp sat at 0.563 V, the
-   ladder top at 0.660 V and ready was high with no start-up verdict moving, so the copy is in
-   saturation. The sweep now retries a stop with finer steps, but the retry from 1.06 V stopped at
-   its first point, and one sweep in 2 mV steps (a copy of the CI deck, by hand) stopped before it
-   wrote a point. The cause is not found; listed in ``signoff/pending``.
+   at 1.03 V with a singular matrix at the ladder's PTAT copy on the extracted core, while tt and
+   slow swept to 1.0 V. The circuit is not the cause. A transient from the 1.32 V start-up state,
+   with the supply ramped to 1.0 V in 400 us and then held, kept the intended state the whole way
+   (vref 0.47152 V and a PTAT copy of 0.495 uA at 1.0 V, the values a dc point gives), and ready
+   fell near 1.03 V, where the supply-good test trips by design.
+
+   Two limits of plain Newton meet there. First, the sweep stops exactly where ready falls: in
+   50 uV steps the last point solved was 1.03115 V, with vgood at 0.91 V and falling. With the
+   start-up's devices replaced by sources at their state (a hand-made copy of the deck, not kept)
+   the same sweep ran on to 1.0 V. The start-up schematic alone, with pbf, pbp and vref from ideal
+   sources, gave the same points up and down, so there is no fold, but plain Newton missed the step
+   where ready falls in 8 of 24 downward grids, and the upward sweep tried went across. On the
+   extracted core 1 of 12 downward grids got across. Second, a fresh operating point at 1.0 V or
+   1.03 V fails even from a settled transient state. The kit's npn13G2 alone, every terminal on a
+   source, does not converge from ngspice's first guess at fast and 110 C with the base at 0.371 V
+   and the collector at most voltages from 0.52 V to 0.55 V, which is Q2 in that supply range, and
+   it converges once the device is started off. The same single-device test converges everywhere
+   at 27 C but fails in bands at 60 C and 110 C with the typical models too. The old retries
+   started 260 mV from the 1.32 V state, and their first point failed as well.
+
+   Where the sweep stops, the bench now ramps the supply in a transient from the start-up state to
+   the sweep's far end (``benches/supply_ramp.inc``) and sweeps back with plain Newton from that
+   state to the last point solved, with every bipolar started off (``alter ... [off]``, which
+   changes only Newton's first guess). Every point is checked for the intended state, and the fill
+   must meet the sweep's last point within 10 uV of vref. At fast the sweep stopped after 1.04 V,
+   the fill from 1.0 V met it there within 0.1 uV, and the row read 0.00015 mV
+   (``signoff sim ... supply --corner fast`` on the extracted core).
 
 Fallbacks that leave no note
    Two behaviours of ngspice 45 seen in the comparator's block benches: an op run after a tran in
@@ -811,6 +831,16 @@ Trip sweep stopped at the fold
    0.02 C got through to 90 C and 0.07 C stopped at 57.63 C, so whether a step lands past the fold
    depends on where the grid falls. The sweeps now retry with 0.1 C and 0.02 C steps as well, and
    every point of every retry is still checked for the intended state.
+
+Trip sweep noted a singular matrix
+   In the clean-clone CI run of bf353ef, 2 of the 30 mismatch seeds of ``core_trip`` at tt gave no
+   trip, and a run of all 30 on 2999619 failed at the same two (seeds 18 and 22). In both the first
+   sweep stopped after 61 C, just past the trip, and the retry from 60.5 C in 0.05 C steps solved every point to 90 C, but KLU noted a singular matrix once on the
+   way (seed 18 between 60.85 C and 61.0 C), and the bench refused the whole log. A sweep that
+   solves every point but notes a singular matrix is now set aside, and the next retry step starts
+   where that sweep began. Seed 18 then went through with 0.1 C steps after 0.01 C steps stopped,
+   and seed 22 with 0.01 C steps. Every point used still comes from a log without the note, solved
+   by plain Newton and checked for the intended state, and no shunt was added.
 
 Singular matrix at the unpowered point under KLU
    In the clean-clone CI run of d3dbe8a, the start-up and offset decks, which solve their first
