@@ -840,7 +840,10 @@ Trip sweep noted a singular matrix
    solves every point but notes a singular matrix is now set aside, and the next retry step starts
    where that sweep began. Seed 18 then went through with 0.1 C steps after 0.01 C steps stopped,
    and seed 22 with 0.01 C steps. Every point used still comes from a log without the note, solved
-   by plain Newton and checked for the intended state, and no shunt was added.
+   by plain Newton and checked for the intended state, and no shunt was added. In a run of all 30
+   seeds every seed gave a trip (46.91 C to 69.41 C, 6.44 C sigma), and the other 28 equal those of
+   the run on 2999619 to the digits printed. Without mismatch the trip stayed at 57.69 C, 59.50 C and
+   56.40 C (tt, slow, fast).
 
 Singular matrix at the unpowered point under KLU
    In the clean-clone CI run of d3dbe8a, the start-up and offset decks, which solve their first
