@@ -15,6 +15,16 @@ $(ENGINE_LIB): $(ENGINE_SOURCES)
 	cd $(ENGINE_DIR) && ngspice vlnggen -- --top-module cal_engine_cosim cal_engine_cosim.v cal_engine.sv
 	test -f $@
 
+# the detector's verilog-a model for the model bench, compiled and never committed
+MODEL_OSDI := build/model/scitrip.osdi
+
+.PHONY: model
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/scitrip.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
 # gm/id tables for the sizing scripts, built and never committed
 GMID_DIR := build/gmid
 
@@ -110,7 +120,7 @@ slow-ramps: engine
 
 # unit tests of the project's own measurement code, then sign-off on every configuration
 .PHONY: test
-test: deps engine extracted
+test: deps engine model extracted
 	python3 -m pytest -q tests
 	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
 		signoff run $$config || exit 1; done
