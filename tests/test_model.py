@@ -268,3 +268,11 @@ def test_compiled_model_trips_where_its_equation_says(tmp_path):
     tops = model.LADDER_UNITS / model.R0_UNITS * dvbe
     for code, trip in enumerate(trips):
         assert trip == pytest.approx(model.equation_trip(parameters[f"ratio{code}"], temps, tops, vrefs), abs=0.02)
+
+
+def test_tap_tree_fault_is_marked_and_applies():
+    patch = ROOT / "tests" / "faults" / "tap_tree_swapped.patch"
+    assert patch.read_text().splitlines()[0].lower().startswith("deliberate test bug")
+    result = subprocess.run(["patch", "-p1", "--dry-run", "--silent", "-i", str(patch)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
