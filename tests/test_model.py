@@ -276,3 +276,45 @@ def test_tap_tree_fault_is_marked_and_applies():
     result = subprocess.run(["patch", "-p1", "--dry-run", "--silent", "-i", str(patch)],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+def code_steps(codes=model.GRAY_PATH):
+    """A linearized code-step transient as benches/model/codes.inc writes it, each code's ratio ideal."""
+    times, words, read, ratios = [], [], [], []
+    for row in range(396):
+        time_us = row * 0.1
+        index = min(int(time_us // model.CODE_PERIOD_US), 15)
+        times.append(time_us * 1e-6)
+        words.append(float(index))
+        read.append(float(codes[index]))
+        ratios.append(283.15 / (283.15 + 6 * codes[index]))
+    return {"sweep": times, "v(word)": words, "code": read, "ratio": ratios}
+
+
+def test_tap_ratios_read_every_code_at_the_end_of_its_hold():
+    ratios = model.tap_ratios(code_steps())
+    assert ratios == pytest.approx([283.15 / (283.15 + 6 * code) for code in range(16)])
+
+
+def test_tap_ratios_refuse_a_wrong_code_or_a_missing_point():
+    wrong = list(model.GRAY_PATH)
+    wrong[3], wrong[4] = wrong[4], wrong[3]
+    with pytest.raises(BenchError):
+        model.tap_ratios(code_steps(wrong))
+    short = {name: values[:300] for name, values in code_steps().items()}
+    with pytest.raises(BenchError):
+        model.tap_ratios(short)
+
+
+def test_code_drivers_follow_the_gray_path():
+    bits = {}
+    for line in (ROOT / "benches" / "model" / "circuit.inc").read_text().splitlines():
+        if line.startswith("bcode"):
+            numbers = line.split("pwl(v(word),")[1].rstrip(")").replace(",", " ").split()
+            pairs = list(zip(numbers[::2], numbers[1::2]))
+            bits[int(line[5])] = {int(word): int(level) for word, level in pairs}
+    assert sorted(bits) == [0, 1, 2, 3]
+    for index, code in enumerate(model.GRAY_PATH):
+        assert sum(bits[bit][index] << bit for bit in range(4)) == code
+    for first, second in zip(model.GRAY_PATH, model.GRAY_PATH[1:]):
+        assert bin(first ^ second).count("1") == 1
