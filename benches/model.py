@@ -1,15 +1,10 @@
 #!/usr/bin/env python3
 """Threshold steps, code-8 trip and its spread, from the Verilog-A model fitted at the corner.
 
-Run by signoff as a command bench. The core, comparator and trim DAC start up at the corner, the
-code pins step through all 16 codes to read every tap ratio through the tap tree, and a
-Newton-only temperature sweep at code 8 reads the pair's delta-Vbe, Q1's Vbe, vref, the ladder top,
-the PTAT current and the supply current from 0 C to 110 C. The model's parameters are fitted to
-those runs, and the model is swept in temperature for every code and for a fixed-seed mismatch
-record of the code-8 trip.
+Run by signoff as a command bench. The model is fitted to runs of the core, comparator and trim DAC
+at the corner, then swept in temperature for every code and for a fixed-seed mismatch record.
 """
 import math
-import os
 import pathlib
 import sys
 
@@ -60,7 +55,7 @@ OTA_OFFSET_SIGMA_V = 0.42e-3
 # the input, so the residual is spread over one trim step (0.385 mV to 0.393 mV in the trim_step row)
 TRIM_STEP_V = 0.39e-3
 
-SWEEP_COLUMNS = ("above_mv", "v(vref)", "ptat_ua", "dvbe_mv", "ab_mv", "vbe_mv", "top_mv", "supply_ua", "v(vdd)")
+SWEEP_COLUMNS = ("above_mv", "v(vref)", "ptat_ua", "dvbe_mv", "vbe_mv", "top_mv", "supply_ua", "v(vdd)")
 CODE_COLUMNS = ("v(word)", "code", "ratio", "v(vref)", "ptat_ua", "v(vdd)")
 # the codes in the order that benches/model/codes.inc steps the pins, one bit at a time, each read at
 # the end of its hold

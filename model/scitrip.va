@@ -1,9 +1,7 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-// the detector at the die's temperature: tap and vref as the core makes them, the comparator's
-// overdrive and flag, and the supply current. drive is tap - vref less the comparator's residual
-// offset, so the flag rises where it crosses zero.
+// drive is tap - vref less the comparator's residual offset, so the flag rises where it crosses zero
 module scitrip(vdd, vss, code0, code1, code2, code3, tap, vref, drive, flag);
     inout vdd, vss;
     input code0, code1, code2, code3;

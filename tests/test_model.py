@@ -127,7 +127,7 @@ def sweep_table():
     vref = model.R3_UNITS / (2 * model.R0_UNITS) * (dvbe + vbe * model.R0_UNITS / model.R1_UNITS)
     top = model.LADDER_UNITS / model.R0_UNITS * dvbe
     iptat = dvbe / 160e3
-    return {"sweep": list(TEMPS), "dvbe_mv": list(dvbe * 1e3), "ab_mv": [0.0] * len(TEMPS), "vbe_mv": list(vbe * 1e3),
+    return {"sweep": list(TEMPS), "dvbe_mv": list(dvbe * 1e3), "vbe_mv": list(vbe * 1e3),
             "v(vref)": list(vref),
             "top_mv": list(top * 1e3), "ptat_ua": list(iptat * 1e6), "supply_ua": list(12 * iptat * 1e6),
             "above_mv": list((top * 283.15 / 331.15 - vref) * 1e3)}
