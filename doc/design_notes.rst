@@ -975,7 +975,7 @@ code-8 trip, model                         57.67 C     59.50 C     56.29 C
 code-8 trip, transistors                   57.67 C     59.49 C     56.35 C
 ladder-ratio equation, worst code          0.05 C      0.05 C      0.11 C
 code-8 trip 3-sigma, 400 drawn dies        24.1 C      24.7 C      23.1 C
-CPU time of the bench                      97 s        81 s        82 s
+CPU time of the bench                      111 s       108 s       95 s
 =========================================  ==========  ==========  ==========
 
 Code pins stepped in a DC sweep
