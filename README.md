@@ -128,6 +128,7 @@ done a comp-switched current lowers the falling threshold by about 1 mV.
 | folder | contents |
 |---|---|
 | analog/ | one SPICE subcircuit a block: ota, reference, startup, ladder (written by sizing/ladder.py), tap_tree, core, comparator, trim_dac, interface, scitrip |
+| model/ | scitrip.va, the Verilog-A model that the ``model`` bench fits from its own block runs at each corner and sweeps over the 16 codes and a fixed-seed mismatch draw (`make model` compiles it with OpenVAF) |
 | rtl/ | cal_engine.sv and its d_cosim wrapper |
 | flow/ | the engine's configuration and constraints for the kit's stock OpenROAD flow (slow and fast corners, 5% derate), run by the ``flow`` bench |
 | benches/ | ngspice decks and the command benches' scripts; benches/logic/ holds the engine's self-checking Verilator bench and its Icarus reset test, run by the ``logic`` bench (state.py holds the start-up-then-Newton machinery they share); benches/block/ holds block-level benches whose biases come from kit diodes fed by current sources; the comparator's dc and step benches start from a supply ramp and judge the trim and decision rows, and the tap tree, noise and offset decks judge no row |
@@ -139,7 +140,7 @@ done a comp-switched current lowers the falling threshold by about 1 mV.
 
 ## Use
 
-The tools are those of the machine: ngspice 45 with OSDI, Verilator, Icarus Verilog, Python 3 with
+The tools are those of the machine: ngspice 45 with OSDI, OpenVAF, Verilator, Icarus Verilog, Python 3 with
 NumPy, KLayout, Magic and Netgen, the stock OpenROAD flow under `$FLOW_HOME` with OpenROAD and Yosys,
 the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which must be on the
 PATH. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that
