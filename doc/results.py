@@ -10,6 +10,8 @@ import tomllib
 BEGIN = "<!-- results: written by doc/results.py from build/signoff/*/spec/values.csv -->"
 END = "<!-- end of results -->"
 CORNERS = ("tt", "slow", "fast")
+# benches whose figures come from neither a schematic nor an extraction
+BENCH_SOURCES = {"model": "model, fitted to its own runs of the extracted core", "logic": "RTL", "flow": "routed engine"}
 COLUMNS = ("row", "where", "value", "unit", "netlist")
 
 
@@ -41,15 +43,30 @@ def read_values(path):
     return found
 
 
-def limits(config):
-    """Limit text of every row of a configuration and the files it includes."""
+def specs(config):
+    """Rows of a configuration and the files it includes."""
     config = pathlib.Path(config)
     data = tomllib.loads(config.read_text())
-    specs = list(data.get("spec", []))
+    found = list(data.get("spec", []))
     for included in ([data["include"]] if isinstance(data.get("include"), str) else data.get("include", [])):
-        specs += tomllib.loads((config.parent.parent / included).read_text()).get("spec", [])
+        found += tomllib.loads((config.parent.parent / included).read_text()).get("spec", [])
+    return found
+
+
+def row_sources(config):
+    """Rows whose bench is the model, the logic simulations or the flow, with what their figure comes from."""
+    found = {}
+    for spec in specs(config):
+        bench = spec["figure"].split(".", 1)[0]
+        if bench in BENCH_SOURCES:
+            found[spec["name"]] = BENCH_SOURCES[bench]
+    return found
+
+
+def limits(config):
+    """Limit text of every row of a configuration and the files it includes."""
     text = {}
-    for spec in specs:
+    for spec in specs(config):
         bounds = []
         if "min" in spec:
             bounds.append(f">= {spec['min']:g}")
@@ -82,7 +99,7 @@ def cell(values):
     return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
 
 
-def table(config_name, found, limit_text, drawn=()):
+def table(config_name, found, limit_text, drawn=(), sources=None):
     corners = list(CORNERS) + sorted({corner for _, corner, *_ in found} - set(CORNERS))
     rows = {}
     for row, corner, value, unit, netlist in found:
@@ -94,7 +111,7 @@ def table(config_name, found, limit_text, drawn=()):
     for row, entry in rows.items():
         cells = [cell(entry["values"][corner]) if corner in entry["values"] else "" for corner in used]
         lines.append(f"| {config_name}: {row} | {limit_text.get(row, '')} | {' | '.join(cells)} | "
-                     f"{entry['unit']} | {source(entry['netlist'], drawn)} |")
+                     f"{entry['unit']} | {(sources or {}).get(row) or source(entry['netlist'], drawn)} |")
     return "\n".join(lines)
 
 
@@ -118,7 +135,7 @@ def main(argv=None):
         for config in args.configs:
             name = pathlib.Path(config).stem
             found = read_values(pathlib.Path("build/signoff") / name / "spec" / "values.csv")
-            parts.append(table(name, found, limits(config), drawn_cells(config)))
+            parts.append(table(name, found, limits(config), drawn_cells(config), row_sources(config)))
         write(args.readme, "\n\n".join(parts))
     except (ResultsError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"results: {error}", file=sys.stderr)

@@ -90,3 +90,22 @@ def test_drawn_cells_are_those_with_a_layout(tmp_path):
     config = tmp_path / "c.toml"
     config.write_text('[[cell]]\nname = "core"\nlayout = "core.gds"\n\n[[cell]]\nname = "ota"\n')
     assert results.drawn_cells(config) == ["core"]
+
+
+def test_model_logic_and_flow_rows_name_their_source(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff/x.limits.toml").write_text(
+        '[[spec]]\nname = "step_min"\nfigure = "model.step_min_c"\nmin = 4.5\n\n'
+        '[[spec]]\nname = "slack"\nfigure = "flow.worst_slack_ns"\nmin = 0\n')
+    config = tmp_path / "signoff/x.toml"
+    config.write_text('include = "signoff/x.limits.toml"\n[[spec]]\nname = "reset"\nfigure = "logic.unknown"\nmax = 0\n'
+                      '\n[[spec]]\nname = "trip8"\nfigure = "trip.trip8_c"\nmax = 63\n')
+    sources = results.row_sources(config)
+    assert sources == {"reset": "RTL", "step_min": results.BENCH_SOURCES["model"], "slack": "routed engine"}
+    found = results.read_values(values_file(tmp_path / "v.csv", [
+        "step_min,tt,4.98,C,schematic",
+        "trip8,tt,57.6,C,schematic",
+    ]))
+    lines = results.table("x", found, {}, ["core"], sources).splitlines()
+    assert lines[2].endswith(f"| C | {results.BENCH_SOURCES['model']} |")
+    assert lines[3].endswith("| C | extracted core, other blocks schematic |")
