@@ -38,17 +38,18 @@ option method=gear reltol=1e-4 rshunt=1e12
 * iteration, its zero step deselects the transient op, so a point that does not converge fails
 option gminsteps=0 srcsteps=0
 optran 1 0 0 0 1u 0
+set wr_singlescale
+set wr_vecnames
 if handover
 * the calibration ends with done high. Newton does not reach done low from there in one
 * solution, because the nand stacks behind done go from driven to leakage-held, so done is
 * stepped down from vdd first and the last point is the sweep's starting state
-  dc vdone $&done_start 0 $&done_step
+  dc vdone $&done_start $&done_stop $&done_step
+  wrdata sweep.txt v(done) v(xdut.comp) v(xdut.vref) v(xdut.xcore.t0) v(vdd)
   wrnodev handover.ic
 else
   dc temp $&sweep_start $&sweep_stop $&sweep_step
 * the ladder top carries the ptat copy, so it shows the state at every point of the sweep
-  set wr_singlescale
-  set wr_vecnames
   wrdata sweep.txt v(xdut.comp) v(xdut.vref) v(xdut.tap) v(xdut.xcore.t0) v(vdd)
 end
 .endc

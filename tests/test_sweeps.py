@@ -59,9 +59,11 @@ def test_supply_check_passes_and_refuses():
 
 
 def test_handover_steps_done_down_from_the_supply():
-    lines = trip.sweep_params(40, handover=True, vdd=1.08).splitlines()
-    assert lines[:4] == [".param trim_code=40", ".csparam handover=1", ".csparam done_start=1.08",
-                         ".csparam done_step=-0.02"]
+    lines = trip.sweep_params(40, handover=True, done_start=1.08, done_stop=-0.01, done_step=-0.02).splitlines()
+    assert lines[:5] == [".param trim_code=40", ".csparam handover=1", ".csparam done_start=1.08",
+                         ".csparam done_stop=-0.01", ".csparam done_step=-0.02"]
+    lines = trip.sweep_params(8, handover=True, done_start=0.58, done_stop=0.539995, done_step=-5e-6).splitlines()
+    assert lines[2:5] == [".csparam done_start=0.58", ".csparam done_stop=0.539995", ".csparam done_step=-5e-06"]
 
 
 def test_sweep_params_carry_the_temperature_sweep():
