@@ -807,8 +807,8 @@ Blocks at the crossings
    comparator_dc        reach +12.38 / -12.43 mV, step 0.394 mV,         as at tt
                         mid-code dnl -0.014 steps, idle 1.001 uA
    comparator_step      decision 6.70 us                                 as at tt
-   trip                 stops in the handover (below)                    54.88 C and 61.88 C,
-                                                                         residual 0.254 mV and
+   trip                 56.63 C, residual 0.118 mV, code 31, once the    54.88 C and 61.88 C,
+                        handover crossed the edge of done (below)        residual 0.254 mV and
                                                                          0.098 mV, code 31
    ===================  ==============================================  =================
 
@@ -820,7 +820,42 @@ Blocks at the crossings
    voltages beyond vmax, and the iterations ran out. A transient handover from the same state
    (uic with the state as initial conditions and done ramped to 0 in 2 us), run by hand, stopped
    with 'timestep too small' at node en 0.3 us after the ramp. The core alone sweeps there
-   (``core_trip8_crossed``, 56.46 C). Listed in ``signoff/pending`` (trip-fast-low).
+   (``core_trip8_crossed``, 56.46 C). The stop was later found at the edge of done, not at the
+   first point (next note).
+
+Handover stopped at the edge of done
+   The first point of the handover at ff, 110 C, 1.08 V did converge. The dc step kept 26 points,
+   d_done from 1.08 V to 0.58 V, and stopped at 0.56 V, where done falls. After a failed step
+   ngspice's dc sweep tries a fresh operating point from the nodesets, and the singular matrix was
+   noted there. The state that wrnodev writes after such a stop is the failed iterate, all NaN.
+
+   The cause is the gain of the done buffer. Between d_done 0.5665 V and 0.5645 V done falls from
+   0.68 V to 0.36 V, about 2000 times the step of its input, and near done = 0.54 V the
+   comparator's hold gate switches, which moves the hysteresis current from o1p to o1m and o1p by
+   50 mV. Plain Newton from the last point solved does not reach the next one across that edge in
+   steps of 1 mV, 100 uV or 50 uV of d_done, and does in steps of 20 uV, 10 uV and 5 uV
+   (design-time decks from the same state, not kept). The points solved in 5 uV steps are
+   continuous and comp, vref and the ladder top do not move, so there is no fold. At tt, slow and
+   fast the 20 mV grid steps across.
+
+   The npn13G2 trap of the supply sweep is not the cause here. Q2's collector sits at 0.600 V and
+   Q1's at 0.603 V at this corner, outside the band in which one device with its base at 0.371 V
+   and every terminal on a source fails from ngspice's first guess (most collector voltages from
+   0.49 V to 0.55 V).
+   With all 72 bipolars started off the handover stopped at the same point, and fresh operating
+   points at d_done from 0.560 V to 0.570 V failed at the same values with and without off.
+
+   Where the coarse steps stop, the bench now runs them again to the last point solved, steps done
+   from that state over the next two coarse steps in steps of about 5 uV, and goes on in coarse
+   steps from there. Every step is plain Newton, every point is checked for the intended state,
+   and done must end low. At ff, 110 C, 1.08 V the fine part is 8,000 points (about 55 s of CPU)
+   and the trip reads 56.63 C with a residual of 0.118 mV on the extracted core and 56.63 C with
+   0.102 mV on the schematic (``signoff sim``, 4.3 CPU minutes each). At tt, slow and fast the
+   coarse steps get through, and the trip and residual are as before: 57.88 C, 59.78 C and
+   56.38 C, 0.132 mV, 0.249 mV and 0.168 mV. The trip at the three crossings is now the row
+   ``trip8_crossed`` of ``signoff/crossings.toml``, which runs the schematic: 56.63 C, 54.88 C and
+   61.88 C with residuals of 0.102 mV, 0.249 mV and 0.092 mV, code 31 at each (``signoff sim``,
+   4.3, 3.0 and 2.7 CPU minutes).
 
 Q1 forward-biased during start-up
    The plan allows the collector diodes to forward-bias Q1's and Q2's base-collector junctions by
