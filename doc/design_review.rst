@@ -45,8 +45,8 @@ Plan review
      - The trip budget assumed a Vbe of 0.78 V and left out crossed corners.
      - high
      - Budget rebuilt on the kit's Vbe (0.62 V at 0.165 uA per unit, 27 C).
-     - ``trip`` at every corner; ``core_trip`` at the three crossings (row ``core_trip8_crossed``
-       in ``signoff/crossings.toml``).
+     - ``trip`` at every corner; ``core_trip`` and ``trip`` at the three crossings (rows
+       ``core_trip8_crossed`` and ``trip8_crossed`` in ``signoff/crossings.toml``).
    * - 5
      - Two clock cycles per SAR bit behind a two-flop synchroniser decide on the previous trial.
      - medium
