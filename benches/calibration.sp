@@ -14,10 +14,10 @@ cdone done 0 50f
 .control
 set num_threads=1
 * up to 500 iterations a time point: with the default the npn model stalls at some comparator edges
-* 1 tohm at every node, because at the unpowered first point the nodes inside off stacks have no other pivot
-option method=gear reltol=1e-4 itl4=500 rshunt=1e12
+option method=gear reltol=1e-4 itl4=500
 save v(vdd) v(done) v(xdut.ready) v(rst_n)
-tran 0.5u 900u
+* uic starts from the unpowered state, where every source is at 0 V, with no operating point to solve
+tran 0.5u 900u uic
 let half = v(vdd)[length(time)-1] / 2
 * 0.5 mV short of 1.08 v, so that the slow corner's ramp end still crosses
 meas tran supply_at when v(vdd)=1.0795 rise=1

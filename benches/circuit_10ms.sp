@@ -19,8 +19,8 @@ vclk clk_free 0 pulse(0 {vdd} 5u 10n 10n 4.99u 10u)
 bclk clk_pin 0 v = v(clk_free) * (time < clock_stop)
 rclk clk_pin clk 1k
 
-* input: vref - 4 mV until 610 us after the ramp, then up by 20 uV/us to vref + 4 mV
-btap tap_src 0 v = v(vref) - 4m + 8m * min(max((time - input_start) / 400u, 0), 1)
+* input: vref - 4 mV from the end of the supply ramp until 610 us after it, then up by 20 uV/us to vref + 4 mV
+btap tap_src 0 v = v(vref) - 4m * min(time / tramp, 1) + 8m * min(max((time - input_start) / 400u, 0), 1)
 rtap tap_src tap_in 800k
 
 xcore en code0 code1 code2 code3 tap vref pbp pbf pbf ready vdd 0 core
@@ -41,10 +41,10 @@ ccomp comp 0 20f
 .control
 set num_threads=1
 * trtol=1 as in the core's ramp decks, against the npn stall at the kick's edge
-* 1 tohm at every node, because at the unpowered first point the nodes inside off stacks have no other pivot
-option method=gear reltol=1e-4 itl4=500 trtol=1 rshunt=1e12
+option method=gear reltol=1e-4 itl4=500 trtol=1
 save v(vdd) v(ready) v(cal) v(done) v(comp) v(tap_in) v(vref) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-tran 1u 11.02m 0 100n
+* uic starts from the unpowered state, where every source is at 0 V, with no operating point to solve
+tran 1u 11.02m 0 100n uic
 let half = v(vdd)[length(time)-1] / 2
 meas tran ready_at when v(ready)=$&half rise=1
 meas tran cal_at when v(cal)=$&half rise=1

@@ -38,10 +38,10 @@ set num_threads=1
 * up to 500 iterations a time point: with the default the npn model stalls at some comparator edges
 * currents here run from picoamps to a microamp; with the default abstol and chgtol the npn model
 * stopped at a code edge at slow ('timestep too small' in q1)
-* 1 tohm at every node, because at the unpowered first point the nodes inside off stacks have no other pivot
-option method=gear reltol=1e-4 itl4=500 abstol=1e-13 chgtol=1e-16 rshunt=1e12
+option method=gear reltol=1e-4 itl4=500 abstol=1e-13 chgtol=1e-16
 save v(vdd) v(flag) v(done) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4) v(xdut.trim5) v(xdut.vref) v(xdut.tap) v(xdut.comp) v(xdut.xcmp.hold)
-tran 0.5u 1500u
+* uic starts from the unpowered state, where every source is at 0 V, with no operating point to solve
+tran 0.5u 1500u uic
 
 let half = v(vdd)[length(time)-1] / 2
 let high_level = 0.9 * v(vdd)[length(time)-1]

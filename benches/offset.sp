@@ -8,8 +8,8 @@ vclk clk_free 0 pulse(0 {vdd} 5u 10n 10n 4.99u 10u)
 bclk clk_pin 0 v = v(clk_free) * (time < 602u)
 rclk clk_pin clk 1k
 
-* input: vref - 4 mV until 610 us, then up by 20 uV/us to vref + 4 mV
-btap tap_src 0 v = v(vref) - 4m + 8m * min(max((time - 610u) / 400u, 0), 1)
+* input: vref - 4 mV from the end of the supply ramp until 610 us, then up by 20 uV/us to vref + 4 mV
+btap tap_src 0 v = v(vref) - 4m * min(time / 1u, 1) + 8m * min(max((time - 610u) / 400u, 0), 1)
 rtap tap_src tap_in 800k
 
 xcore en code0 code1 code2 code3 tap vref pbp pbf pbf ready vdd 0 core
@@ -32,11 +32,11 @@ ccomp comp 0 20f
 .control
 set num_threads=1
 * up to 500 iterations a time point: with the default the npn model stalls at some comparator edges
-* 1 tohm at every node, because at the unpowered first point the nodes inside off stacks have no other pivot
-option method=gear reltol=1e-4 itl4=500 rshunt=1e12
+option method=gear reltol=1e-4 itl4=500
 save v(vdd) v(done) v(comp) v(tap_in) v(vref) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+* uic starts from the unpowered state, where every source is at 0 V, with no operating point to solve
 * the step is capped at 50 ns because the npn model stalled in the start-up's kick (3 of 10 seeds at slow)
-tran 0.5u 1020u 0 50n
+tran 0.5u 1020u 0 50n uic
 let half = v(vdd)[length(time)-1] / 2
 meas tran done_at when v(done)=$&half rise=1
 meas tran comp_at_start find v(comp) at=610u

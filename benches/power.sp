@@ -16,10 +16,10 @@ cdone done 0 50f
 .control
 set num_threads=1
 * up to 500 iterations a time point: with the default the npn model stalls at some comparator edges
-* 1 tohm at every node, because at the unpowered first point the nodes inside off stacks have no other pivot
-option method=gear reltol=1e-4 itl4=500 rshunt=1e12
+option method=gear reltol=1e-4 itl4=500
 save v(vdd) v(done) i(vdd) v(flag)
-tran 0.5u 800u
+* uic starts from the unpowered state, where every source is at 0 V, with no operating point to solve
+tran 0.5u 800u uic
 let half = v(vdd)[length(time)-1] / 2
 meas tran done_at when v(done)=$&half rise=1
 meas tran supply_avg avg i(vdd) from=700u to=800u

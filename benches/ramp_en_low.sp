@@ -5,11 +5,11 @@ scitrip core, en held low through a 10 ms supply ramp and raised 1 ms after it
 
 .control
 set num_threads=1
-* 1 tohm at every node, because at the unpowered first point the nodes inside off stacks have no other pivot
-option method=gear reltol=1e-4 itl4=500 rshunt=1e12
+option method=gear reltol=1e-4 itl4=500
 save vdd vref ready
+* uic starts from the unpowered state, where every source is at 0 V, with no operating point to solve
 * the core is off until en rises, so a 100 ns cap costs little; the kick that follows needs it
-tran 1u 11.3m 0 100n
+tran 1u 11.3m 0 100n uic
 wrdata ramp.dat v(vdd) v(vref) v(ready)
 .endc
 .end

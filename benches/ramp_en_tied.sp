@@ -5,10 +5,10 @@ scitrip core, 400 us supply ramp with en tied to vdd
 
 .control
 set num_threads=1
-* 1 tohm at every node, because at the unpowered first point the nodes inside off stacks have no other pivot
-option method=gear reltol=1e-4 itl4=500 rshunt=1e12
+option method=gear reltol=1e-4 itl4=500
 save vdd vref ready
-tran 1u 600u 0 20n
+* uic starts from the unpowered state, where every source is at 0 V, with no operating point to solve
+tran 1u 600u 0 20n uic
 wrdata ramp.dat v(vdd) v(vref) v(ready)
 .endc
 .end

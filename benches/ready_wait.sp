@@ -7,7 +7,7 @@ vclk clk_free 0 pulse(0 {vdd} 5u 10n 10n 4.99u 10u)
 bclk clk_pin 0 v = v(clk_free) * (time < 602u)
 rclk clk_pin clk 1k
 
-btap tap_src 0 v = v(vref) - 4m + 8m * min(max((time - 610u) / 400u, 0), 1)
+btap tap_src 0 v = v(vref) - 4m * min(time / 1u, 1) + 8m * min(max((time - 610u) / 400u, 0), 1)
 rtap tap_src tap_in 800k
 
 xcore en code0 code1 code2 code3 tap vref pbp pbf pbf ready vdd 0 core
@@ -27,10 +27,10 @@ ccomp comp 0 20f
 
 .control
 set num_threads=1
-* 1 tohm at every node, because at the unpowered first point the nodes inside off stacks have no other pivot
-option method=gear reltol=1e-4 itl4=500 rshunt=1e12
+option method=gear reltol=1e-4 itl4=500
 save v(vdd) v(done) v(comp) v(tap_in) v(vref) v(ready) v(cal)
-tran 0.5u 1020u 0 50n
+* uic starts from the unpowered state, where every source is at 0 V, with no operating point to solve
+tran 0.5u 1020u 0 50n uic
 let half = v(vdd)[length(time)-1] / 2
 meas tran supply_at when v(vdd)=1.0795 rise=1
 meas tran ready_at when v(ready)=$&half rise=1

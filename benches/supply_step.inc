@@ -20,10 +20,10 @@ cdone done 0 50f
 .control
 set num_threads=1
 * abstol and chgtol as in the function bench, for the npn model at small currents
-* 1 tohm at every node, because at the unpowered first point the nodes inside off stacks have no other pivot
-option method=gear reltol=1e-4 itl4=500 abstol=1e-13 chgtol=1e-16 rshunt=1e12
+option method=gear reltol=1e-4 itl4=500 abstol=1e-13 chgtol=1e-16
 save v(vdd) v(done) v(flag) v(xdut.vref)
-tran 0.5u 900u
+* uic starts from the unpowered state, where every source is at 0 V, with no operating point to solve
+tran 0.5u 900u uic
 * logic levels are judged against half the lowest supply, 0.54 V
 meas tran done_at when v(done)=0.54 rise=1
 meas tran done_lowest min v(done) from=650u to=900u
