@@ -3,9 +3,9 @@ scitrip comparator offset after calibration
 * slowly through vref behind a ladder-like impedance and the rising trip is read against vref
 
 .include benches/ramp_code8.inc
-* clock for calibration, stopped low after 600 us
-vclk clk_free 0 pulse(0 {vdd} 5u 10n 10n 4.99u 10u)
-bclk clk_pin 0 v = v(clk_free) * (time < 602u)
+* clock for calibration, 60 periods and then low from 600 us. A pulse count stops the source's
+* breakpoints as well, which a gate after the source did not
+vclk clk_pin 0 pulse(0 {vdd} 5u 10n 10n 4.99u 10u 60)
 rclk clk_pin clk 1k
 
 * input: vref - 4 mV from the end of the supply ramp until 610 us, then up by 20 uV/us to vref + 4 mV
@@ -35,8 +35,9 @@ set num_threads=1
 option method=gear reltol=1e-4 itl4=500
 save v(vdd) v(done) v(comp) v(tap_in) v(vref) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 * uic starts from the unpowered state, where every source is at 0 V, with no operating point to solve
-* the step is capped at 50 ns because the npn model stalled in the start-up's kick (3 of 10 seeds at slow)
-tran 0.5u 1020u 0 50n uic
+* the step is capped at the print step only. The 50 ns cap was set for npn stalls in the start-up's kick
+* (3 of 10 seeds at slow) on the schematic core under sparse 1.3, and no seed stalls without it now
+tran 0.5u 1020u 0 0.5u uic
 let half = v(vdd)[length(time)-1] / 2
 meas tran done_at when v(done)=$&half rise=1
 meas tran comp_at_start find v(comp) at=610u
