@@ -20,14 +20,16 @@ cref vref 0 20f
 
 .control
 set num_threads=1
-* the step is capped at 20 ns because the npn model stalls where the kick turns the pair on (one mismatch seed of 30 at slow stopped at 72.9 us with 100 ns)
+* trtol=1, so that the step shortens ahead of the kick's edges by itself and a 100 ns cap will do. At the
+* default of 7 the npn model stalled with a 100 ns cap where the kick turns the pair on (one seed of 30
+* at slow, at 72.9 us), and the cap was 20 ns
 * up to 500 iterations a time point: with the default the npn model stalls at some fast edges
-option method=gear reltol=1e-4 itl4=500
-save vref vdd en xdut.xstart.kick xdut.na pbp
+option method=gear reltol=1e-4 itl4=500 trtol=1
+save vref vdd xdut.xstart.kick xdut.na pbp
 
 * uic starts from the unpowered state, where every source is at 0 V, with no operating point to solve
 * supply ramp, en tied high
-tran 0.2u 200u 0 20n uic
+tran 0.2u 200u 0 100n uic
 * q1's base is node a and its collector pbp
 let vbc = v(xdut.na) - v(pbp)
 wrdata kick_supply.dat v(vdd) v(xdut.xstart.kick) vbc
@@ -35,19 +37,30 @@ let err = abs(v(vref) - v(vref)[length(time)-1])
 meas tran supply_at when v(vdd)=1.0795 rise=1
 meas tran supply_last when err=1m cross=last
 let supply_us = (supply_last - supply_at)*1e6
+let supply_end = time[length(time)-1]
 set supply_us = "$&supply_us"
+set supply_end = "$&supply_end"
 
 * en restart, supply up since 1 us
 alterparam ten=20u
 reset
-tran 0.2u 200u 0 20n uic
+tran 0.2u 200u 0 100n uic
 let vbc = v(xdut.na) - v(pbp)
 wrdata kick_en.dat v(vdd) v(xdut.xstart.kick) vbc
 let err = abs(v(vref) - v(vref)[length(time)-1])
 meas tran en_last when err=1m cross=last
 let en_us = (en_last - 20u)*1e6
 let supply_start = $supply_us
-echo "supply_start_us = $&supply_start"
-echo "en_start_us = $&en_us"
+
+* a start that the npn model stopped short of 200 us keeps its last measures, so it prints no
+* start time and the post step refuses the run
+let supply_end = $supply_end
+let en_end = time[length(time)-1]
+if supply_end ge 199.99u
+  echo "supply_start_us = $&supply_start"
+end
+if en_end ge 199.99u
+  echo "en_start_us = $&en_us"
+end
 .endc
 .end
