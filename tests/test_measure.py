@@ -180,6 +180,15 @@ def test_command_fails_without_the_start_traces(tmp_path):
     assert result.stdout == ""
 
 
+def test_command_refuses_a_start_that_stopped_short(tmp_path):
+    write_start(tmp_path / "kick_supply.dat", [1.2] * 4, [0, 1.2, 0, 0], [0.0] * 4)
+    write_start(tmp_path / "kick_en.dat", [1.2] * 4, [0, 1.2, 0, 0], [0.0] * 4)
+    result = run_command(tmp_path, "settle", (ROOT / "tests" / "cases" / "startup_stopped.log").read_text())
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "en_start_us" in result.stderr
+
+
 def test_command_fails_on_a_missing_figure(tmp_path):
     result = run_command(tmp_path, "flags", "die_c = 27\nflag_code0 = 1\n")
     assert result.returncode != 0
