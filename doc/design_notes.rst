@@ -595,7 +595,9 @@ Sources with a DC value
 Singular matrix at the unpowered point
    Every start-up transient notes a singular matrix at an rppd node of the ladder at t = 0, where
    every source is at zero, and gmin stepping then finds the unpowered solution. The note is
-   accepted in transient decks only and refused in the Newton-only decks.
+   accepted in transient decks only and refused in the Newton-only decks. The transient decks now
+   start with uic and solve no operating point there (see "Singular matrix at the unpowered point
+   under KLU").
 
 Kick cycling at low supply
    Near 0.5 V the loop cannot hold itself, so each kick ends, the mirror falls back and the kick
@@ -813,26 +815,101 @@ Trip sweep stopped at the fold
    every point of every retry is still checked for the intended state.
 
 Singular matrix at the unpowered point under KLU
-   In the clean-clone CI run of d3dbe8a, the start-up and offset decks, which solve their first
-   point with the supply at 0 V, noted a singular matrix at the start-up's node s1 under KLU in 7
-   of their 50 runs, and the run of bf6779a noted it in offset slow seeds 5 and 6. At that point
-   every transistor is off, and s1 to s4 sit inside the ready gate's NMOS stack with no conductance
-   but the off devices' leakage. Newton starts from the junctions' initial guesses, the resistor
-   model warns of voltages beyond its vmax (882 lines), and the pivot at s1 falls under KLU's
-   threshold in some runs. The same deck, run four times by hand from the copy of offset slow seed
-   5, noted the singular matrix each time, and once in an earlier run did not, so ngspice's outcome
-   there is not repeatable. A 1 Tohm shunt at every node (rshunt) let that case solve by plain
-   Newton, but in the clean-clone CI run of 78ff286, with the shunt in every deck that solved an
-   unpowered first point, calibration and function at slow still noted a singular matrix at a
-   pmos's internal node and start-up tt seed 4 at s1, each with the same 882 resistor warnings.
-   In the decks that start with uic (loop, fold and trip start-ups) the shunt also stopped the
-   fold bench's start-up at slow, with a singular matrix at a resistor's internal node and a stop
-   in an npn at 60 us, so those decks carry none. Starting with uic instead solves no op: the
-   supply starts at zero, so the state with every node at 0 V is the exact first point. Start-up
-   tt seed 4 (a copy of the CI deck, run by hand) and calibration at slow (signoff sim) gave the
-   same figures to every printed digit (56.8097 us and 58.4056 us, 0.514008 ms) with no singular
-   matrix, no gmin stepping and no resistor warning. That change is on branch uic-start and has
-   not been through CI, so this version keeps the shunt and the notes are listed.
+   The transient decks that start unpowered used to solve an operating point with every source
+   at 0 V. At that point every transistor is off, and nodes such as the start-up's s1 to s4, inside
+   the ready gate's NMOS stack, have no conductance but the off devices' leakage. Newton starts from
+   the junctions' initial guesses, the resistor model warns of voltages beyond its vmax (882 lines),
+   and in some runs a pivot falls under KLU's threshold, so ngspice notes a singular matrix and
+   finds the point by gmin stepping. The outcome is not repeatable: four runs by hand of one copy of
+   offset slow seed 5 noted it each time, and an earlier run did not. A 1 Tohm shunt at every node
+   (rshunt) did not remove it. In the clean-clone CI run of 78ff286, with the shunt in every such
+   deck, calibration and function at slow noted it at a pmos's internal node and start-up tt seed 4
+   at s1.
+
+   These decks now start with uic and carry no shunt: start-up, offset, calibration, power and
+   function, the supply steps, the core's supply ramps in CI (en tied, en late, en low), and the
+   decks run by hand (the 10 ms ramp, ``ready_wait`` and ``circuit_10ms``). The 100 ms ramp keeps
+   its operating point and its shunt, because the three attempts recorded on it ran with them. With
+   uic no operating point is solved. Every source starts at 0 V, so the state with every node at 0 V
+   is the exact first point. Two sources did not start at 0 V and now follow the supply ramp: the
+   start-up bench's code-3 pin, which was a DC source at vdd, and the offset input, which started
+   4 mV below vref.
+
+   The runs below were made with ``signoff sim`` on 2999619 (before) and on this version (after),
+   extracted core, one run of each bench at each corner and seed. The crossings and the core's
+   ramp were run after only, and are compared with "Scitrip", section "Results", from the CI run of
+   bf353ef, which ran the same decks as 2999619.
+
+   ==============================  ====================  ==========================  =====================================
+   bench                           runs                  before                      after
+   ==============================  ====================  ==========================  =====================================
+   startup                         tt, slow, fast x 10   singular matrix in 5,       no note; settle_us equal within
+                                                         gmin stepping in 21         0.0001 us
+   offset                          slow, fast x 10       gmin stepping in 10         no note; same trim codes, offsets
+                                                                                     within 1.3 uV
+   calibration                     tt, slow, fast        singular matrix at slow,    no note; done_ms equal
+                                                         gmin stepping in 3
+   power                           tt                    gmin stepping               no note; 7.0656 uW to 7.0638 uW
+   function                        tt, slow, fast        singular matrix at slow,    no note; no flag error, same codes
+                                                         gmin stepping in 3
+   supply steps (crossings)        their corners         not run                     no note; same verdicts
+   en late, en low (crossings)     tt                    not run                     no note; vref at ready within
+                                                                                     0.0003 mV
+   en tied (core)                  six corners           not run                     no note; vref at ready 0.005 mV to
+                                                                                     0.015 mV higher
+   ==============================  ====================  ==========================  =====================================
+
+   No run before or after noted a source with no value, source stepping or a stalled step. The
+   changes of power, code-step margin and vref at ready come from the shunt, whose 1 pA or so at
+   each node bled the ladder and the supply. With uic and the shunt put back, power at tt gave
+   7.0656 uW again (the shunts drew 1.4 nA), the function bench's tap minus vref across the code
+   step at tt 16.906 mV and -11.982 mV as before (17.005 mV and -11.877 mV without the shunt), en
+   late 0.009367 mV against 0.009364 mV and en tied at tt 1.4943 mV against 1.495 mV. The start-up's
+   supply-ramp start moved by up to 0.02 us at fast, and stays below the en start, which sets
+   ``settle_us``. The offsets' changes of up to 1.3 uV were not run with the shunt put back.
+
    The 9 of 30 mismatch seeds of the core's trip that stopped under KLU in the run of d3dbe8a (8 of
    30 in the run of bf6779a) aborted their dc sweep with "matrix is singular" at the fold near the
    trip, which the sweep now retries as a solver stop, as it did the stop by iteration count.
+
+Time points of the start-up and offset benches
+   Of the transient benches, the offset bench (20 runs) and the start-up bench (30 runs) take
+   the most CPU time in CI, and in both the step cap set most time points. Each of the start-up
+   bench's two 200 us runs took about 10,100 time points at its 20 ns cap, and the offset bench
+   took 29,200 at its 50 ns cap, 20,400 of them from the cap alone.
+
+   ngspice lowers trtol to 1 by itself in a deck with XSPICE devices (the log says "Reducing trtol
+   to 1 for xspice 'A' devices"), so the offset, calibration, power, function and supply-step
+   benches already ran at trtol=1. Without its cap the offset bench takes about 11,500 time points.
+   The calibration takes about 140 of them in each 10 us clock period, 90 of them within the
+   clock's two 10 ns edges, where the interface's buffers switch. After the clock was gated off at
+   602 us, the pulse source behind the gate still set a breakpoint at each of its edges, which kept
+   4.6 points a microsecond to the end of the run against the 2 of the 0.5 us print step.
+
+   The start-up bench now runs with trtol=1 and a 100 ns cap, and the offset bench with no cap
+   below its print step and its clock source stopped by a pulse count. Each seed of each row was
+   run at its corners with ``signoff sim`` on the extracted core, before on 2999619 and after on
+   this version. CPU times are per seed, on a machine shared with other runs, so they vary by
+   about 20%.
+
+   ========  ===================  ====================  ==============  ==============================
+   bench     runs                 time points a seed    CPU a seed      figures
+   ========  ===================  ====================  ==============  ==============================
+   startup   tt, slow, fast x 10  20,200 to 4,700       105 s to 38 s   settle_us within 0.055 us,
+                                                                        one kick each
+   offset    slow, fast x 10      29,200 to 10,400      262 s to 142 s  same trim codes, offsets
+                                                                        within 2.4 uV
+   ========  ===================  ====================  ==============  ==============================
+
+   The start-up's en restart at tt puts Q1's largest base-collector voltage in a peak about
+   0.4 us wide, which 100 ns steps cut (177 mV against 203 mV for seed 4). The printed
+   ``q1_vbc_max_mv`` at tt then comes from the supply start and reads about 5 mV lower. At slow
+   it moved by under 0.6 mV.
+
+   The npn model can still stop where the kick turns the pair on. With a 50 ns cap and trtol=1, tt
+   seed 7 stopped in the en restart at 22.8 us ('timestep too small' in an npn, after singular
+   matrices at a pmos gate node), and stopped at the same instant when run again. The 100 ns cap got
+   through every seed, and through 30 seeds of another draw (``--seed 2``). The offset bench without
+   its cap got through its 20 seeds and 20 of another draw. The stopped start-up run still printed
+   an en start of 1.67 us, measured on the part it had run, so the start-up deck now prints a start
+   time only for a run that reached 200 us, and the post step refuses a run without one.
