@@ -1048,60 +1048,6 @@ Singular matrix at the unpowered point under KLU
    30 in the run of bf6779a) aborted their dc sweep with "matrix is singular" at the fold near the
    trip, which the sweep now retries as a solver stop, as it did the stop by iteration count.
 
-figure (model bench, extracted core)       tt          slow        fast
-=========================================  ==========  ==========  ==========
-smallest step, between codes 13 and 14     4.98 C      5.22 C      4.64 C
-largest step, between codes 3 and 4        6.28 C      6.45 C      6.15 C
-code-8 trip, model                         57.67 C     59.50 C     56.29 C
-code-8 trip, transistors                   57.67 C     59.49 C     56.35 C
-ladder-ratio equation, worst code          0.05 C      0.05 C      0.11 C
-code-8 trip 3-sigma, 400 drawn dies        24.1 C      24.7 C      23.1 C
-CPU time of the bench                      111 s       108 s       95 s
-=========================================  ==========  ==========  ==========
-
-Code pins stepped in a DC sweep
-   A DC sweep of the code word from the start-up state found no Newton solution a few codes away
-   from code 8 (tt, KLU singular matrix at the gate node of the ladder copy), with the code pins
-   stepped whole and with every bit ramped along a Gray-code path in 0.05 and 0.01 steps of the
-   word. One stop came where the tap passed vref and the comparator decided; the cause of the
-   other (between codes 12 and 4) is not found. The codes are now stepped by a transient from the
-   DC state, 2 us a code, read at the end of each hold.
-   The ratios agree with ``tap_select`` (0.25 C worst at tt).
-
-Temperature sweep stopped at the comparator's decision
-   With the comparator on the tap, plain Newton stopped at 57 C (KLU singular matrix in the ladder
-   copy), and the retry in 0.05 C steps took 1000 points. The model's runs hold the comparator's
-   input at 0.3 V, so it keeps its bias and supply current and never decides, and the tap carries
-   a copy of the comparator's input switches and gate instead.
-
-Delta-Vbe and ladder gain that bend at hot
-   The voltage across R0 is not Ut ln(8 x) plus a constant: a straight fit missed by 0.20 mV at
-   tt, mostly at 0 C and 110 C. Nodes A and B drift apart from -0.13 mV at 0 C to -0.29 mV at
-   110 C, and both that offset and the pair's own delta-Vbe gain a term that doubles about every
-   10 K, like junction leakage. The ladder copy's gain over delta-Vbe stays within 0.05% up to
-   60 C and then rises by 1.5% by 110 C. A straight ladder gain moved the code-0 and code-15 trips
-   by about 2 C. The model now carries a leakage term (doubling every 10 K) in delta-Vbe and in the
-   ladder gain, and a square term in the ladder gain and vref; the misfits are then 0.04 mV for
-   delta-Vbe, 0.02 mV for the ladder top and 0.09 mV for vref at tt. The cause of the hot terms is
-   not found; they are what the fit needs, not a device that was identified.
-
-Smallest step near its limit at fast
-   The step between codes 13 and 14 reads 4.64 C at fast against the 4.5 C of ``step_min``. Tap
-   rounding puts code 13 0.2 C high and code 14 0.1 C low (``tap_select``), and the ladder gain's
-   rise at hot shortens every step above about 80 C. Nine fixed-seed transistor runs of the bench
-   at tt gave 4.75 C to 5.21 C.
-
-Mismatch record against the transistors
-   The model's code-8 sigma at tt is 8.0 C. Drawn one term at a time, the fold NMOS give 6.8 C, the
-   PMOS units 3.4 C, the bipolar areas 2.5 C, the OTA 1.1 C, the resistors 0.8 C and the residual
-   0.08 C. A fold's ratio error enters delta-Vbe as Ut times the error and also the ladder current
-   in full, because the ladder copies Q1's collector while R0 carries Q2's. The same bench run on
-   the transistors with 10 fixed seeds at tt (``signoff sim ... model --samples 10``) tripped from
-   47.1 C to 67.7 C at code 8 (sigma 6.6 C), with a ladder gain sigma of 1.7% against the model's
-   1.8% and a delta-Vbe sigma at 57 C of 1.06 mV against about 1.35 mV worked by hand from the
-   same sigmas. Fitted to each seed, the model tracked the transistors' code-8 trip within 0.05 C. Seed 4 stopped the bench because its code-0 trip lay below the 0 C of the
-   transistor sweep, where the ladder-ratio equation can't be solved.
-=======
 Time points of the start-up and offset benches
    Of the transient benches, the offset bench (20 runs) and the start-up bench (30 runs) take
    the most CPU time in CI, and in both the step cap set most time points. Each of the start-up
@@ -1165,4 +1111,57 @@ PMOS unit at 0.35 uA, 1.18% for the 1/16 um fold NMOS at 0.34 uA and 0.42 mV for
 input-referred offset. The residual after calibration is drawn evenly over one trim step
 (0.39 mV), because the search stops on the highest trim code whose trip lies above the input.
 
-=========================================  ==========  ==========  ===
+=========================================  ==========  ==========  ==========
+figure (model bench, extracted core)       tt          slow        fast
+=========================================  ==========  ==========  ==========
+smallest step, between codes 13 and 14     4.98 C      5.22 C      4.64 C
+largest step, between codes 3 and 4        6.28 C      6.45 C      6.15 C
+code-8 trip, model                         57.67 C     59.50 C     56.29 C
+code-8 trip, transistors                   57.67 C     59.49 C     56.35 C
+ladder-ratio equation, worst code          0.05 C      0.05 C      0.11 C
+code-8 trip 3-sigma, 400 drawn dies        24.1 C      24.7 C      23.1 C
+CPU time of the bench                      111 s       108 s       95 s
+=========================================  ==========  ==========  ==========
+
+Code pins stepped in a DC sweep
+   A DC sweep of the code word from the start-up state found no Newton solution a few codes away
+   from code 8 (tt, KLU singular matrix at the gate node of the ladder copy), with the code pins
+   stepped whole and with every bit ramped along a Gray-code path in 0.05 and 0.01 steps of the
+   word. One stop came where the tap passed vref and the comparator decided; the cause of the
+   other (between codes 12 and 4) is not found. The codes are now stepped by a transient from the
+   DC state, 2 us a code, read at the end of each hold.
+   The ratios agree with ``tap_select`` (0.25 C worst at tt).
+
+Temperature sweep stopped at the comparator's decision
+   With the comparator on the tap, plain Newton stopped at 57 C (KLU singular matrix in the ladder
+   copy), and the retry in 0.05 C steps took 1000 points. The model's runs hold the comparator's
+   input at 0.3 V, so it keeps its bias and supply current and never decides, and the tap carries
+   a copy of the comparator's input switches and gate instead.
+
+Delta-Vbe and ladder gain that bend at hot
+   The voltage across R0 is not Ut ln(8 x) plus a constant: a straight fit missed by 0.20 mV at
+   tt, mostly at 0 C and 110 C. Nodes A and B drift apart from -0.13 mV at 0 C to -0.29 mV at
+   110 C, and both that offset and the pair's own delta-Vbe gain a term that doubles about every
+   10 K, like junction leakage. The ladder copy's gain over delta-Vbe stays within 0.05% up to
+   60 C and then rises by 1.5% by 110 C. A straight ladder gain moved the code-0 and code-15 trips
+   by about 2 C. The model now carries a leakage term (doubling every 10 K) in delta-Vbe and in the
+   ladder gain, and a square term in the ladder gain and vref; the misfits are then 0.04 mV for
+   delta-Vbe, 0.02 mV for the ladder top and 0.09 mV for vref at tt. The cause of the hot terms is
+   not found; they are what the fit needs, not a device that was identified.
+
+Smallest step near its limit at fast
+   The step between codes 13 and 14 reads 4.64 C at fast against the 4.5 C of ``step_min``. Tap
+   rounding puts code 13 0.2 C high and code 14 0.1 C low (``tap_select``), and the ladder gain's
+   rise at hot shortens every step above about 80 C. Nine fixed-seed transistor runs of the bench
+   at tt gave 4.75 C to 5.21 C.
+
+Mismatch record against the transistors
+   The model's code-8 sigma at tt is 8.0 C. Drawn one term at a time, the fold NMOS give 6.8 C, the
+   PMOS units 3.4 C, the bipolar areas 2.5 C, the OTA 1.1 C, the resistors 0.8 C and the residual
+   0.08 C. A fold's ratio error enters delta-Vbe as Ut times the error and also the ladder current
+   in full, because the ladder copies Q1's collector while R0 carries Q2's. The same bench run on
+   the transistors with 10 fixed seeds at tt (``signoff sim ... model --samples 10``) tripped from
+   47.1 C to 67.7 C at code 8 (sigma 6.6 C), with a ladder gain sigma of 1.7% against the model's
+   1.8% and a delta-Vbe sigma at 57 C of 1.06 mV against about 1.35 mV worked by hand from the
+   same sigmas. Fitted to each seed, the model tracked the transistors' code-8 trip within 0.05 C. Seed 4 stopped the bench because its code-0 trip lay below the 0 C of the
+   transistor sweep, where the ladder-ratio equation can't be solved.
