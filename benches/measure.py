@@ -222,7 +222,8 @@ def kick_episodes(vdd, kick, floor_v=0.3):
 
 
 def kick_figures(starts):
-    """The most kick pulses of any start, and Q1's largest base-collector voltage over all of them.
+    """The most kick pulses of any start, Q1's largest base-collector voltage over all of them, and
+    the larger of its values where each start ends, in the settled loop.
 
     Each start is (time, vdd, kick, vbc) as the start-up bench writes it.
     """
@@ -231,6 +232,7 @@ def kick_figures(starts):
     return {
         "kick_episodes": max(kick_episodes(vdd, kick) for _, vdd, kick, _ in starts),
         "q1_vbc_max_mv": max(max(vbc) for *_, vbc in starts) * 1e3,
+        "q1_vbc_settled_mv": max(vbc[-1] for *_, vbc in starts) * 1e3,
     }
 
 

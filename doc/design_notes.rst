@@ -866,7 +866,9 @@ Q1 forward-biased during start-up
    ``signoff sim``), for about 0.3 us of each start, as the kick brings node A up ahead of pbp. At
    the end of the same run the junction sits at 0.103 V. The excursion is a transient
    saturation inside the kick and bounds nothing in the plan; the settled figure is what the plan
-   budgets.
+   budgets, and the bench now prints it for each start (``q1_vbc_settled_mv``, 103 mV at slow in
+   the same kind of run), held under 300 mV by the row ``q1_vbc_settled`` at every corner with the
+   start-up row's 10 seeds.
 
 Layout
 ------

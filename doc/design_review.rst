@@ -488,7 +488,8 @@ computed, not run.
        It also counts kick episodes and reads Q1's largest Vbc: one kick in every start of the
        10 seeds at tt, slow and fast, and Vbc at most 199 mV at tt and 414 mV at slow, while at
        fast the junction is never forward-biased (schematic).
-     - ``startup`` and ``startup_kicks`` (10 seeds at every corner).
+     - ``startup``, ``startup_kicks`` and ``q1_vbc_settled`` (Q1's forward bias where each start
+       ends, at most 0.3 V; 10 seeds at every corner).
    * - N4
      - On 10 ms and 100 ms ramps with en tied high the search runs at about 1.02 V to 1.07 V,
        where vdd - vref is below the 0.6 V on which the comparator's headroom was set (hand).

@@ -73,6 +73,10 @@ def test_kick_figures_take_the_worst_start_in_both_orders():
         figures = measure.kick_figures(starts)
         assert figures["kick_episodes"] == 2
         assert figures["q1_vbc_max_mv"] == pytest.approx(420.0)
+        assert figures["q1_vbc_settled_mv"] == pytest.approx(420.0)
+    settled = ([0, 1e-7], [1.2, 1.2], [0.0, 0.0], [0.42, -0.05])
+    for starts in ([settled, many], [many, settled]):
+        assert measure.kick_figures(starts)["q1_vbc_settled_mv"] == pytest.approx(100.0)
     with pytest.raises(measure.BenchError):
         measure.kick_figures([])
 
@@ -163,10 +167,10 @@ def write_start(path, vdd, kick, vbc, step=1e-7):
 
 def test_command_prints_the_figures(tmp_path):
     write_start(tmp_path / "kick_supply.dat", [1.2] * 4, [0, 1.2, 0, 0], [-0.2, 0.31, 0.1, 0.0])
-    write_start(tmp_path / "kick_en.dat", [1.2] * 6, [0, 1.2, 0, 1.2, 0, 0], [-0.5, 0.2, 0.25, 0.1, 0.0, 0.0])
+    write_start(tmp_path / "kick_en.dat", [1.2] * 6, [0, 1.2, 0, 1.2, 0, 0], [-0.5, 0.2, 0.25, 0.1, 0.0, 0.12])
     result = run_command(tmp_path, "settle", "supply_start_us = 11.4\nen_start_us = 13.4\n")
     assert result.returncode == 0
-    assert result.stdout == "settle_us = 13.4\nkick_episodes = 2\nq1_vbc_max_mv = 310\n"
+    assert result.stdout == "settle_us = 13.4\nkick_episodes = 2\nq1_vbc_max_mv = 310\nq1_vbc_settled_mv = 120\n"
 
 
 def test_command_fails_without_a_log(tmp_path):
