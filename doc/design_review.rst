@@ -189,9 +189,10 @@ R2: floating code pin and a kick that saturates the pair
        itself. With trtol=1 the 10 ms ramps finish at tt, slow and fast (``make slow-ramps``),
        and the 100 ms ramp at tt still stops in Q1, at 49.8 ms (vdd 0.60 V) in its best run;
        listed in ``signoff/pending``.
-       Every transient deck that solves an unpowered first point now carries a 1 Tohm shunt at
-       every node, after KLU noted a singular matrix at the start-up's node s1 there in start-up
-       and offset runs (design note "Singular matrix at the unpowered point under KLU").
+       KLU noted a singular matrix at the unpowered first point of some start-up, offset,
+       calibration and function runs, which a 1 Tohm shunt at every node did not remove. Every
+       transient deck that starts unpowered now starts with uic, from the exact all-zero state,
+       and carries no shunt (design note "Singular matrix at the unpowered point under KLU").
 
 R3: offset at fast
 ~~~~~~~~~~~~~~~~~~
