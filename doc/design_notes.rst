@@ -131,10 +131,11 @@ ready ahead of the reference at fast
    0.27 mV. The wait therefore covers the early ready with about 170 us to spare.
 
 Slow supply ramps
-   The core was run by hand on supply ramps with en tied high (``make slow-ramps``, decks
-   ``benches/ramp_10ms.sp`` and ``benches/ramp_100ms.sp``, schematic, no mismatch, trtol=1 as
-   described under "Kick cycling at low supply"). vref is the value at the end of the run, and its
-   error is read where ready rises.
+   The core was run by hand on 10 ms supply ramps with en tied high (``make slow-ramps``, deck
+   ``benches/ramp_10ms.sp``, schematic, no mismatch, trtol=1 as described under "Kick cycling at
+   low supply"). The figures in the table are from runs on 65f89c1, before the later changes to
+   the core, and were not repeated. vref is the value at the end of the run, and its error is read
+   where ready rises.
 
    .. list-table::
       :header-rows: 1
@@ -154,13 +155,6 @@ Slow supply ramps
         - 0.33
         - 8.0
       * - 10 ms
-        - slow
-        - 1
-        - 1.031
-        - 0.4764
-        - 0.37
-        - 7.2
-      * - 10 ms
         - fast
         - 1
         - 1.033
@@ -168,15 +162,21 @@ Slow supply ramps
         - 0.69
         - 6.6
 
+   At slow the current circuit's ready rises twice on this ramp, on the schematic and on the
+   extracted core alike: the first time well below 1.0 V, while vref is far from its value, and
+   it falls again before the second rise. The whole circuit with en tied high does the same at
+   slow: rst_n follows the first rise, so the engine starts and is reset, and done can rise before
+   vdd reaches 1.08 V. For that reason the pin table ("Scitrip", section "Pins") asks for en to be
+   held low until vdd has reached 1.08 V; the specification does not cover en tied high.
+
    The 100 ms ramp stopped in Q1 at tt (see "Kick cycling at low supply") and was not run at
    slow or fast.
 
    The whole circuit was run on a 10 ms ramp with en tied high (``benches/circuit_10ms.sp``, the
    offset bench's arrangement, schematic) at slow, where vdd - vref is least while the search
-   runs, with two mismatch seeds (26 minutes of CPU each). ready rose at 1.014 V and 1.043 V, the
-   search ran from 1.033 V and 1.062 V (cal high) to done at 1.056 V and 1.080 V, and the trim
-   codes were 27 and 19. Read at 1.08 V after the ramp, the residual offsets were 0.034 mV and
-   0.018 mV.
+   runs, with two mismatch seeds (26 minutes of CPU each), on 65f89c1, and these runs were not
+   repeated. The trim codes were 27 and 19, and read at 1.08 V after the ramp the residual offsets
+   were 0.034 mV and 0.018 mV.
 
 Comparator and trim DAC
 -----------------------

@@ -478,7 +478,8 @@ computed, not run.
        glitch.
      - medium
      - Not changed. The same steps with code 4, whose threshold lies 7 C above the die at tt (just
-       outside the 5 C trip tolerance), leave the flag low; vref swings 13.3 mV.
+       outside the 5 C trip tolerance), leave the flag low on the core's schematic; vref swings
+       13.3 mV. On the extracted core they raise it falsely ("Scitrip", section "Results").
      - ``supply_step_near_flag`` in ``signoff/crossings.toml`` at tt.
    * - N3
      - The flat term ends the kick while the PTAT current is still near zero in 6 of 7 plan-deck
@@ -496,7 +497,8 @@ computed, not run.
        where vdd - vref is below the 0.6 V on which the comparator's headroom was set (hand).
      - medium
      - Not changed. On a 10 ms ramp at slow with two mismatch seeds the search ran from 1.033 V
-       and 1.062 V and left residuals of 0.034 mV and 0.018 mV at 1.08 V (schematic, run by hand).
+       and 1.062 V and left residuals of 0.034 mV and 0.018 mV at 1.08 V (schematic of 65f89c1,
+       run by hand, not repeated).
      - ``circuit_10ms`` in ``signoff/slow/ramps.toml`` (by hand); the 100 ms ramp is listed in
        ``signoff/pending`` (slow-ramps).
    * - N5

@@ -80,6 +80,12 @@ mismatch seeds. A limit marked stretch gates nothing.
 | core: en_tied_ready_supply | >= 1 | 1.144 | 1.08 | 1.11 | 1.08 | 1.158 | 1.131 | V | layout |
 <!-- end of results -->
 
+The supply-step rows (1.08 V to 1.32 V and back in 1 us after calibration, clock stopped; code 8 at
+tt, slow and fast, code 4 at tt, where the die sits 31 C under the code-8 threshold and 7 C under
+the code-4 threshold) come from the core's schematic. On the extracted core the code-4 case fails:
+the step raises flag falsely for a few microseconds, and a die nearer its threshold sees a longer
+false flag.
+
 Rows not yet met or not yet built are listed, with their reasons, in `signoff/pending`.
 
 ## Pins
@@ -87,7 +93,7 @@ Rows not yet met or not yet built are listed, with their reasons, in `signoff/pe
 | pin | direction | description |
 |---|---|---|
 | vdd, vss | supply | 1.08 V to 1.32 V |
-| en | in | high to run; low powers the analog down and holds the engine in reset. Keep en low until vdd has reached 1.08 V |
+| en | in | high to run; low powers the analog down and holds the engine in reset. Keep en low until vdd has reached 1.08 V: with en tied high, done can rise before vdd reaches 1.08 V |
 | clk | in | 100 kHz, needed from ready until done; may stop after done |
 | code[3:0] | in | threshold select, T = 10 C + 6 C x code; changes need no clock and no new calibration |
 | flag | out | high while the die is above the selected threshold, low until done |
