@@ -164,9 +164,9 @@ Slow supply ramps
 
    At slow the current circuit's ready rises twice on this ramp, on the schematic and on the
    extracted core alike: the first time well below 1.0 V, while vref is far from its value, and
-   it falls again before the second rise. The whole circuit with en tied high does the same at
-   slow: rst_n follows the first rise, so the engine starts and is reset, and done can rise before
-   vdd reaches 1.08 V. For that reason the pin table ("Scitrip", section "Pins") asks for en to be
+   it falls again soon after. The whole circuit with en tied high does the same at slow: rst_n
+   follows the first rise, so the engine starts and is reset, and done can rise before vdd
+   reaches 1.08 V. For that reason the pin table ("Scitrip", section "Pins") asks for en to be
    held low until vdd has reached 1.08 V; the specification does not cover en tied high.
 
    The 100 ms ramp stopped in Q1 at tt (see "Kick cycling at low supply") and was not run at

@@ -479,7 +479,8 @@ computed, not run.
      - medium
      - Not changed. The same steps with code 4, whose threshold lies 7 C above the die at tt (just
        outside the 5 C trip tolerance), leave the flag low on the core's schematic; vref swings
-       13.3 mV. On the extracted core they raise it falsely ("Scitrip", section "Results").
+       13.3 mV (design-time run for 6cab2e5). On the extracted core they raise it falsely
+       ("Scitrip", section "Results").
      - ``supply_step_near_flag`` in ``signoff/crossings.toml`` at tt.
    * - N3
      - The flat term ends the kick while the PTAT current is still near zero in 6 of 7 plan-deck
